@@ -1,0 +1,56 @@
+.subckt opamp vdd vss inp inn out ibias dec decb d1 d2
+
+* BIAS
+* IBIAS diode, one tail unit at 5 uA
+xbias ibias ibias vss vss sc_nfet_tail
+
+* TAIL, 4 units for 20 uA
+xtail0 tail ibias vss vss sc_nfet_tail
+xtail1 tail ibias vss vss sc_nfet_tail
+xtail2 tail ibias vss vss sc_nfet_tail
+xtail3 tail ibias vss vss sc_nfet_tail
+
+* INPUT PAIR, 4 units a side at 2.5 uA each
+xinn0 d1 inn tail vss sc_nfet_in
+xinn1 d1 inn tail vss sc_nfet_in
+xinn2 d1 inn tail vss sc_nfet_in
+xinn3 d1 inn tail vss sc_nfet_in
+xinp0 d2 inp tail vss sc_nfet_in
+xinp1 d2 inp tail vss sc_nfet_in
+xinp2 d2 inp tail vss sc_nfet_in
+xinp3 d2 inp tail vss sc_nfet_in
+
+* MIRROR LOAD
+* lvt so d1 stays near 0.75 V at ss_1v62_m40; L = 4 for first-stage gain, mirror pole near 15 MHz
+xload1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.5
+xload2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.5
+
+* SECOND STAGE
+* W/L 40 needs less Vsg than the load at 50 uA, so d2 settles above d1
+xdrive out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=6.96 pd=45 ps=52
+xsink0 out ibias vss vss sc_nfet_tail
+xsink1 out ibias vss vss sc_nfet_tail
+xsink2 out ibias vss vss sc_nfet_tail
+xsink3 out ibias vss vss sc_nfet_tail
+xsink4 out ibias vss vss sc_nfet_tail
+xsink5 out ibias vss vss sc_nfet_tail
+xsink6 out ibias vss vss sc_nfet_tail
+xsink7 out ibias vss vss sc_nfet_tail
+xsink8 out ibias vss vss sc_nfet_tail
+xsink9 out ibias vss vss sc_nfet_tail
+
+* COMPENSATION
+* Cc about 2 pF puts the op-amp unity gain near 15 MHz, bottom plate on out
+xcc cz out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Rz near 8 kOhm with the switch: more helps the loop at ff_1v98_105, less the unity-gain phase at ss_1v62_m40
+xrz cz cs vss sky130_fd_pr__res_high_po w=0.35 l=7
+* Cc switch, open while dec is high; its on-resistance is part of Rz
+xccn cs decb d2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccp cs dec d2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ESTIMATED WIRE LOADS
+cw_d1 d1 vss 5f
+cw_d2 d2 vss 5f
+cw_tail tail vss 8f
+cw_out out vss 20f
+.ends opamp

@@ -1,0 +1,29 @@
+// Wrapper of sar_cal with one input and one output vector for d_cosim.
+module sar_cal_cosim (
+  input  wire [2:0]  din,   // {cmp, rst_n, clk}
+  output wire [11:0] dout   // {done, strobe_en, cal, dec, ug, code[6:0]}
+);
+
+  // The reset line starts high to give a low rst_n a falling edge at time
+  // zero. The Verilated model starts every flop at 0 and acts on the
+  // asynchronous reset only at an edge, so code 64 would otherwise wait for
+  // the first falling clock edge.
+  /* verilator lint_off PROCASSINIT */
+  reg core_rst_n = 1'b1;
+  /* verilator lint_on PROCASSINIT */
+
+  always @* core_rst_n = din[1];
+
+  sar_cal controller (
+    .clk       (din[0]),
+    .rst_n     (core_rst_n),
+    .cmp       (din[2]),
+    .code      (dout[6:0]),
+    .ug        (dout[7]),
+    .dec       (dout[8]),
+    .cal       (dout[9]),
+    .strobe_en (dout[10]),
+    .done      (dout[11])
+  );
+
+endmodule
