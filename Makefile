@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ermtrimtia.toml
 PYTHON  ?= python3
 
-.PHONY: all typ corners gmid check test clean
+.PHONY: all typ corners gmid check review clean
 all: check
 
 include mk/cosim.mk
@@ -18,6 +18,9 @@ gmid:
 
 check: cosim
 	$(SIGNOFF) run $(CONFIG); status=$$?; echo "Open rows (signoff/pending):"; cat signoff/pending; exit $$status
+
+review: cosim
+	scripts/review_runs.sh
 
 clean:
 	rm -rf build

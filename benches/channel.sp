@@ -33,7 +33,7 @@ iforce vss xdut.xlatch.q pwl(0 0 0.2u 0 0.201u {(2*latch_start-1)*100u} 0.22u {(
 
 .control
 save v(vdd) v(vref) v(in) v(out) v(rst_n) v(done) v(dec) v(ug) v(xdut.inn) v(xdut.ug_sw) v(xdut.strobe)
-+ v(xdut.xlatch.setb) v(xdut.xlatch.rstb) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) i(vsup)
++ v(xdut.xlatch.setb) v(xdut.xlatch.rstb) v(cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) i(vsup)
 tran 10n 26u
 let half = v(vdd)[0]/2
 
@@ -82,7 +82,30 @@ meas tran t_ug_bit0 when v(xdut.ug_sw)=$&half rise=8
 let ug_after_latch_bit6_ns = (t_ug_bit6 - t_resolved_bit6)*1e9
 let ug_after_latch_bit0_ns = (t_ug_bit0 - t_resolved_bit0)*1e9
 
+* DECISIONS: CMP AGAINST THE SIGN OF OUT - VREF AT EACH OF THE SEVEN STROBES
+let decision_errors = 0
+let strobe = 1
+while strobe < 8
+  meas tran t_strobe when v(xdut.strobe)=$&half rise=$&strobe
+  meas tran out_at_strobe find v(out) at=$&t_strobe
+  meas tran vref_at_strobe find v(vref) at=$&t_strobe
+  let t_registered = t_strobe + 400n
+  meas tran cmp_registered find v(cmp) at=$&t_registered
+  let agreement = (out_at_strobe gt vref_at_strobe) + (cmp_registered gt half)
+  if agreement = 1
+    let decision_errors = decision_errors + 1
+  end
+  if strobe = 1
+    let out_minus_vref_bit6_mv = 1000*(out_at_strobe - vref_at_strobe)
+  end
+  if strobe = 7
+    let out_minus_vref_bit0_mv = 1000*(out_at_strobe - vref_at_strobe)
+  end
+  let strobe = strobe + 1
+end
+
 print cal_time_us offset_untrimmed_mv offset_mv offset_signed_mv idd_ua tz_kohm code
+print decision_errors out_minus_vref_bit6_mv out_minus_vref_bit0_mv
 print ug_after_latch_bit6_ns ug_after_latch_bit0_ns
 .endc
 .end

@@ -2,53 +2,70 @@ SC devices against a single nfet_01v8 of equal total length, 10 uA at 0.9 V drai
 * Compared as in "Self-Cascode Structures Using Optional devices in Standard CMOS Technology",
 * sections II.A and III.A (Table I)
 
+.param vdd=1.8
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/sc_nfet_in.spice
 .include ../ip/sc_nfet_tail.spice
 
+* SUPPLY AND DRAIN REFERENCE
+vsup vdd 0 {vdd}
+Vref dref 0 0.9
+
+* Each drain takes 10 uA from vdd and a gate servo holds it at 0.9 V. The servo is filtered
+* far below the 1 Hz AC point to hold the gate for AC, and the drain is driven for AC through
+* a capacitor that is open at DC.
+
 * INPUT SC, ONE PAIR SIDE
-Vgin gin 0 0.6
-Vdin din 0 0.9
+Iin vdd din 10u
+Ein sin 0 din dref 1e6
+Rin sin fin 1e9
+Cfin fin 0 1e9
+Vgin gin fin 0
+Vdin acin 0 0
+Cdin acin din 1e9
 Xin1 din gin 0 0 sc_nfet_in
 Xin2 din gin 0 0 sc_nfet_in
 Xin3 din gin 0 0 sc_nfet_in
 Xin4 din gin 0 0 sc_nfet_in
 
 * INPUT REFERENCE
-Vgrefin grefin 0 0.6
-Vdrefin drefin 0 0.9
+Irefin vdd drefin 10u
+Erefin srefin 0 drefin dref 1e6
+Rrefin srefin frefin 1e9
+Cfrefin frefin 0 1e9
+Vgrefin grefin frefin 0
+Vdrefin acrefin 0 0
+Cdrefin acrefin drefin 1e9
 Xrefin drefin grefin 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ source devices' total width, SC's total length
 
 * TAIL SC AT ITS OWN DENSITY
-Vgtail gtail 0 0.6
-Vdtail dtail 0 0.9
+Itail vdd dtail 10u
+Etail stail 0 dtail dref 1e6
+Rtail stail ftail 1e9
+Cftail ftail 0 1e9
+Vgtail gtail ftail 0
+Vdtail actail 0 0
+Cdtail actail dtail 1e9
 Xtail1 dtail gtail 0 0 sc_nfet_tail
 Xtail2 dtail gtail 0 0 sc_nfet_tail
 
 * TAIL REFERENCE
-Vgreftail greftail 0 0.6
-Vdreftail dreftail 0 0.9
+Ireftail vdd dreftail 10u
+Ereftail sreftail 0 dreftail dref 1e6
+Rreftail sreftail freftail 1e9
+Cfreftail freftail 0 1e9
+Vgreftail greftail freftail 0
+Vdreftail acreftail 0 0
+Cdreftail acreftail dreftail 1e9
 Xreftail dreftail greftail 0 0 sky130_fd_pr__nfet_01v8 w=64 l=3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ source devices' total width, SC's total length
 
 .control
 set noaskquit
 
-* GATE FOR 10 UA
-dc Vgin 0.2 1.2 0.5m
-meas dc vg_in find v(gin) when i(Vdin)=-10u
-alter Vgin dc = $&vg_in
-dc Vgrefin 0.2 1.2 0.5m
-meas dc vg_refin find v(grefin) when i(Vdrefin)=-10u
-alter Vgrefin dc = $&vg_refin
-dc Vgtail 0.2 1.2 0.5m
-meas dc vg_tail find v(gtail) when i(Vdtail)=-10u
-alter Vgtail dc = $&vg_tail
-dc Vgreftail 0.2 1.2 0.5m
-meas dc vg_reftail find v(greftail) when i(Vdreftail)=-10u
-alter Vgreftail dc = $&vg_reftail
-
 * SATURATION MARGIN
 op
+print v(gin) v(grefin) v(gtail) v(greftail)
 let in1 = @m.xin1.xs.msky130_fd_pr__nfet_01v8[vds] - @m.xin1.xs.msky130_fd_pr__nfet_01v8[vdsat]
 let in2 = @m.xin2.xs.msky130_fd_pr__nfet_01v8[vds] - @m.xin2.xs.msky130_fd_pr__nfet_01v8[vdsat]
 let in3 = @m.xin3.xs.msky130_fd_pr__nfet_01v8[vds] - @m.xin3.xs.msky130_fd_pr__nfet_01v8[vdsat]

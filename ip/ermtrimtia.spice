@@ -13,16 +13,28 @@ xstrobe clk_buf strobe_en vss vss vdd vdd strobe sky130_fd_sc_hd__and2_2
 xcmpbuf latch_q vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 
 * PHASE DELAY
-* UG and DEC pass four delay gates (about 2.5 ns at ff_1v98_105) so the unity-gain phase
-* and Cc come back only after the latch has resolved
+* UG and DEC pass ten delay gates so the unity-gain phase and Cc come back at least 2 ns
+* after the latch has resolved, at every corner
 xugdly0 ug vss vss vdd vdd ug_dly0 sky130_fd_sc_hd__dlygate4sd3_1
 xugdly1 ug_dly0 vss vss vdd vdd ug_dly1 sky130_fd_sc_hd__dlygate4sd3_1
 xugdly2 ug_dly1 vss vss vdd vdd ug_dly2 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly3 ug_dly2 vss vss vdd vdd ug_sw sky130_fd_sc_hd__dlygate4sd3_1
+xugdly3 ug_dly2 vss vss vdd vdd ug_dly3 sky130_fd_sc_hd__dlygate4sd3_1
+xugdly4 ug_dly3 vss vss vdd vdd ug_dly4 sky130_fd_sc_hd__dlygate4sd3_1
+xugdly5 ug_dly4 vss vss vdd vdd ug_dly5 sky130_fd_sc_hd__dlygate4sd3_1
+xugdly6 ug_dly5 vss vss vdd vdd ug_dly6 sky130_fd_sc_hd__dlygate4sd3_1
+xugdly7 ug_dly6 vss vss vdd vdd ug_dly7 sky130_fd_sc_hd__dlygate4sd3_1
+xugdly8 ug_dly7 vss vss vdd vdd ug_dly8 sky130_fd_sc_hd__dlygate4sd3_1
+xugdly9 ug_dly8 vss vss vdd vdd ug_sw sky130_fd_sc_hd__dlygate4sd3_1
 xdecdly0 dec vss vss vdd vdd dec_dly0 sky130_fd_sc_hd__dlygate4sd3_1
 xdecdly1 dec_dly0 vss vss vdd vdd dec_dly1 sky130_fd_sc_hd__dlygate4sd3_1
 xdecdly2 dec_dly1 vss vss vdd vdd dec_dly2 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly3 dec_dly2 vss vss vdd vdd dec_sw sky130_fd_sc_hd__dlygate4sd3_1
+xdecdly3 dec_dly2 vss vss vdd vdd dec_dly3 sky130_fd_sc_hd__dlygate4sd3_1
+xdecdly4 dec_dly3 vss vss vdd vdd dec_dly4 sky130_fd_sc_hd__dlygate4sd3_1
+xdecdly5 dec_dly4 vss vss vdd vdd dec_dly5 sky130_fd_sc_hd__dlygate4sd3_1
+xdecdly6 dec_dly5 vss vss vdd vdd dec_dly6 sky130_fd_sc_hd__dlygate4sd3_1
+xdecdly7 dec_dly6 vss vss vdd vdd dec_dly7 sky130_fd_sc_hd__dlygate4sd3_1
+xdecdly8 dec_dly7 vss vss vdd vdd dec_dly8 sky130_fd_sc_hd__dlygate4sd3_1
+xdecdly9 dec_dly8 vss vss vdd vdd dec_sw sky130_fd_sc_hd__dlygate4sd3_1
 xdecinv dec_sw vss vss vdd vdd decb_sw sky130_fd_sc_hd__inv_2
 xcalbuf cal vss vss vdd vdd cal_sw sky130_fd_sc_hd__buf_2
 

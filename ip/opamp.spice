@@ -28,16 +28,20 @@ xload2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd
 * SECOND STAGE
 * W/L 40 needs less Vsg than the load at 50 uA, so d2 settles above d1
 xdrive out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=6.96 pd=45 ps=52
-xsink0 out ibias vss vss sc_nfet_tail
-xsink1 out ibias vss vss sc_nfet_tail
-xsink2 out ibias vss vss sc_nfet_tail
-xsink3 out ibias vss vss sc_nfet_tail
-xsink4 out ibias vss vss sc_nfet_tail
-xsink5 out ibias vss vss sc_nfet_tail
-xsink6 out ibias vss vss sc_nfet_tail
-xsink7 out ibias vss vss sc_nfet_tail
-xsink8 out ibias vss vss sc_nfet_tail
-xsink9 out ibias vss vss sc_nfet_tail
+* The sink takes its gate through 100 kOhm. OUT swings rail to rail in the decide phase, and without
+* the resistor the sink's gate-drain charge kicks the tail and the trim reference through the shared
+* bias line, which does not recover within the 500 ns of a decision.
+xrsink ibias nsink vss sky130_fd_pr__res_high_po w=0.35 l=107
+xsink0 out nsink vss vss sc_nfet_tail
+xsink1 out nsink vss vss sc_nfet_tail
+xsink2 out nsink vss vss sc_nfet_tail
+xsink3 out nsink vss vss sc_nfet_tail
+xsink4 out nsink vss vss sc_nfet_tail
+xsink5 out nsink vss vss sc_nfet_tail
+xsink6 out nsink vss vss sc_nfet_tail
+xsink7 out nsink vss vss sc_nfet_tail
+xsink8 out nsink vss vss sc_nfet_tail
+xsink9 out nsink vss vss sc_nfet_tail
 
 * COMPENSATION
 * Cc about 2 pF puts the op-amp unity gain near 15 MHz, bottom plate on out
