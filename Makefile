@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ermtrimtia.toml
 PYTHON  ?= python3
 
-.PHONY: all typ corners gmid check review clean
+.PHONY: all typ corners gmid check review datasheet clean
 all: check
 
 include mk/cosim.mk
@@ -17,7 +17,13 @@ gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid --doc doc/gmid.rst
 
 check: cosim
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo "Open rows (signoff/pending):"; cat signoff/pending; exit $$status
+	@echo "Open rows (signoff/pending):"
+	@cat signoff/pending
+	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; done
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 review: cosim
 	scripts/review_runs.sh

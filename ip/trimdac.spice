@@ -1,18 +1,19 @@
 .subckt trimdac vdd vss code0 code1 code2 code3 code4 code5 code6 dec d1 d2 vbp
 
 * UNIT SOURCES
-* Bit k is 2^k units of W/L 1/10, mirrored from the trim reference diode; 10 um2 keeps a unit near 2 % sigma
-xsrc0 s0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc1 s1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc2 s2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc3 s3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc4 s4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc5 s5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrc6 s6 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Bit k is 2^k units of 1/20 um, mirrored from the trim reference diode. The long unit runs in
+* strong inversion at about 17 nA, and 20 um2 keeps its current mismatch near 1.5 % sigma.
+xsrc0 s0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 mult=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrc1 s1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrc2 s2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrc3 s3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrc4 s4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrc5 s5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrc6 s6 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * fixed unit on d2 centres code 64
-xsrcfix d2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrcfix d2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * half-step unit, into d2 while dec is high so the search rounds
-xsrchalf shalf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrchalf shalf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STEERING
 * code high sends the bit to d1, which raises OUT

@@ -1,24 +1,28 @@
 .subckt trimref vdd vss vref ibias vbp
 
 * SLICE OF VREF
-* 28 mV across the top resistor, 2 uA from VREF; equal widths keep the ratio over corners
-xrtop vref slice vss sky130_fd_pr__res_high_po w=0.35 l=13.7
+* 40 mV across the top resistor, 2 uA from VREF; equal widths keep the ratio over corners
+xrtop vref slice vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 xrbot slice vss vss sky130_fd_pr__res_high_po w=0.35 l=521
 
 * REPLICA PAIR
-* one input-pair unit a side and one tail unit, so 2.5 uA a side as in the op-amp
-xrepa vbp vref rtail vss sc_nfet_in
-xrepb rb slice rtail vss sc_nfet_in
-xreptail rtail ibias vss vss sc_nfet_tail
+* Two input-pair units a side and two tail units, so 2.5 uA a unit as in the op-amp. Half a pair
+* side's area keeps the replica's own offset, which scales the unit current, near 1.5 mV sigma.
+xrepa0 vbp vref rtail vss sc_nfet_in
+xrepa1 vbp vref rtail vss sc_nfet_in
+xrepb0 rb slice rtail vss sc_nfet_in
+xrepb1 rb slice rtail vss sc_nfet_in
+xreptail0 rtail ibias vss vss sc_nfet_tail
+xreptail1 rtail ibias vss vss sc_nfet_tail
 
 * MIRROR
-* the pair's current difference leaves vbp through the diode below
-xmb rb rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xma vbp rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the pair's current difference leaves vbp through the diode below; 12 um2 for matching
+xmb rb rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma vbp rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DAC BIAS DIODE
-* 56 DAC units carry the difference, so one unit is 1/56 of gm x slice (0.25 mV step at tt)
-xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 mult=56 m=56 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 158 DAC units carry the difference, so one unit is 1/158 of gm x slice (0.26 mV step at tt)
+xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 mult=158 m=158 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ESTIMATED WIRE LOADS
 cw_slice slice vss 5f
