@@ -39,7 +39,7 @@ foreach current 15e-6 0
   * saturation margins, vds - vdsat, of every SC device in circuit
   let src_worst = 1000
   let drn_worst = 1000
-  foreach unit xamp.xbias xamp.xtail0 xamp.xtail1 xamp.xtail2 xamp.xtail3 xamp.xinn0 xamp.xinn1 xamp.xinn2 xamp.xinn3 xamp.xinp0 xamp.xinp1 xamp.xinp2 xamp.xinp3 xamp.xsink0 xamp.xsink1 xamp.xsink2 xamp.xsink3 xamp.xsink4 xamp.xsink5 xamp.xsink6 xamp.xsink7 xamp.xsink8 xamp.xsink9 xref.xrepa xref.xrepb xref.xreptail
+  foreach unit xamp.xbias xamp.xtail0 xamp.xtail1 xamp.xtail2 xamp.xtail3 xamp.xinn0 xamp.xinn1 xamp.xinn2 xamp.xinn3 xamp.xinp0 xamp.xinp1 xamp.xinp2 xamp.xinp3 xamp.xsink0 xamp.xsink1 xamp.xsink2 xamp.xsink3 xamp.xsink4 xamp.xsink5 xamp.xsink6 xamp.xsink7 xamp.xsink8 xamp.xsink9 xref.xrepa0 xref.xrepa1 xref.xrepb0 xref.xrepb1 xref.xreptail0 xref.xreptail1
     set source = @m.xdut.{$unit}.xs.msky130_fd_pr__nfet_01v8
     set drain = @m.xdut.{$unit}.xd.msky130_fd_pr__nfet_01v8_lvt
     let src_margin = 1000*({$source}[vds] - {$source}[vdsat])

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Their findings, and the
+cases found by a later reading of the plan, are listed below with the fix that the design carries and
+the run that covers each. Figures are from the schematic (no layout yet). "Sign-off run" means
+``signoff run signoff/ermtrimtia.toml`` of this revision; "review run" means ``make review``
+(``scripts/review_runs.sh``), whose cases the sign-off configuration does not hold.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 14 24 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - At ss_1v62_m40 a pfet_01v8 mirror load puts d1 at 0.25 to 0.45 V, below the 0.5 V that the input
+       self-cascode needs.
+     - blocks gain, loop margin and the channel at ss
+     - Mirror load and second stage are pfet_01v8_lvt; the load is 20/4 um.
+     - opamp_ac prints V(d1), V(d2), V(tail) and the margin of every SC device in circuit.
+       Sign-off run at ss_1v62_m40: R1_FIGURES
+   * - R2
+     - With Cf = 1 pF the feedback network lags 23 to 28 deg at the crossover, and the loop margin falls
+       to 35 to 52 deg.
+     - blocks loop_phase_margin
+     - Cf is 1.52 pF, Rz (about 8 kOhm with its switch) places a zero ahead of the output pole.
+     - tia_loop (0 to 15 uA, worst printed) and tia_ac (0 and 15 uA) at every corner, sign-off run:
+       R2_FIGURES
+   * - R3
+     - A plain nfet_01v8 and pfet_01v8 switch reaches tens of kOhm at 1.0 V at ss_1v62_m40; a switch in
+       series with OUT puts a pole below the crossover.
+     - blocks both phase-margin rows
+     - No switch in series with OUT. S_in opens the network at the op-amp's input. Every switch is an
+       lvt transmission gate.
+     - switch_sweep from 0.3 to 1.1 V, review run: R3_FIGURES. opamp_ug at every corner, sign-off run:
+       R8_FIGURES
+   * - R4
+     - The latch was both precharged while CLK is high and strobed at the rising edge, so it would decide
+       one trial late on the unity-gain value.
+     - blocks offset_calibrated
+     - Latch clock = CLK AND STROBE_EN (kit and2). It evaluates while CLK is high and precharges while
+       low. STROBE_EN changes only while CLK is low. The SR latch holds CMP for the falling edge.
+     - The channel bench compares CMP, as registered, with the sign of OUT - VREF at each of the seven
+       strobes (decision_errors). Review run: R4_FIGURES
+   * - R5
+     - A decision registered at the first falling edge came from the SR latch's stale state.
+     - blocks offset_calibrated in about half the samples
+     - Decisions are registered from the second falling edge; DONE rises at the eighth.
+     - Channel at tt_1v80_27 with the SR latch started low and high, review run: R5_FIGURES.
+       The controller alone (sar_cosim) gives the target code for 0, 63, 64 and 127 with the latch
+       forced low and high before the first strobe, at every corner.
+   * - R6
+     - A one-sided search leaves the residual in (-1 step, 0]; with a fixed unit current the budget is
+       0.56 mV.
+     - loses the margin of offset_calibrated
+     - One extra unit flows into d2 while DEC is high, so the code rounds. The DAC unit is 1/20 um
+       (20 um2).
+     - Ten seeds at ff_1v98_105 in the sign-off run, final code and residual sign: R6_FIGURES
+   * - R7
+     - A trim current fixed by IBIAS gives a step proportional to n UT, so a calibration at 27 C does not
+       hold at 105 C.
+     - fails the drift row and the headline over temperature
+     - The unit current comes from a replica of the input pair on a slice of VREF, so the step is a fixed
+       voltage.
+     - Trim rows at every corner, sign-off run: R7_FIGURES. The temperature case (calibrate at 27 C,
+       run at 105 C and -40 C with the code forced) comes with the drift bench, which is not built yet.
+   * - R8
+     - The unity-gain row named the photodiode as a load, which is parked on VREF then.
+     - bench and row disagree
+     - opamp_ug loads OUT with its 1 pF, the feedback network to the parked IN, the latch and INN.
+     - opamp_ug at every corner, sign-off run: R8_FIGURES
+   * - R9
+     - At ss_1v62_m40 the latch resolves 0.45 to 0.60 ns after CLK, while S_ug turns at 0.76 ns.
+     - can corrupt any decision at ss
+     - UG and DEC pass ten kit delay gates (dlygate4sd3_1) before the switches and Cc.
+     - The channel bench prints the time from the latch resolving to the S_ug gate crossing, for bits 6
+       and 0, at every corner: R9_FIGURES
+   * - R10
+     - With S_pd returning through 40 Ohm of metal shared with the S_ref tap, 15 uA during calibration
+       shifts the result by 0.6 mV.
+     - blocks offset_calibrated with the laser on
+     - S_pd has its own branch from the VREF pin (port vref_pd of calsw).
+     - Channel at tt_1v80_27 with 15 uA during calibration, own branch and a patched copy with a shared
+       40 Ohm segment (tests/cases/shared_vref_segment.patch), review run: R10_FIGURES
+
+Concerns without a failing case
+-------------------------------
+
+- CPU time: one channel run takes about 37 s on one thread at tt_1v80_27. The sign-off run's 33
+  channel runs take about 9 minutes on 8 cores, where each run slows to about 2 minutes.
+- The SC saturation margin is tightest at ff_1v98_105 for the tail units in circuit (opamp_ac), and
+  slow-hot (ss at 105 C) is tighter still in a hand run of the units, where it stays positive. That
+  crossing is not a locked corner.
+- The T switch's middle node is held at VREF. With it tied to VSS the leakage into INN at
+  ff_1v98_105 was 5.9 nA against 12 pA now (switch_sweep).
+- Calibration with the laser on is covered by R10's first case.
+- A clock that stops during calibration leaves DONE low. This stays a requirement on the system.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 22 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 1
+     - The trim reference's replica carries its own offset, which scales the unit current and so the
+       step and range, and no row ran the trim over mismatch.
+     - can break trim_range or trim_step in a sample
+     - The replica has two input-pair units a side (half a pair side's area) and a 12 um2 mirror, on a
+       40 mV slice. Estimated replica offset sigma about 1.5 mV, so 3 sigma is about 11 % of the slice.
+     - Rows trim_range_mismatch and trim_step_mismatch of the project's configuration: ten samples at
+       each corner. CASE1_FIGURES
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 22 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - B1
+     - In the decide phase OUT swings rail to rail. The sink's gate-drain charge kicked the shared bias
+       line of the tail and the trim reference, which had not recovered when the latch was strobed.
+       One sample at ss_1v62_m40 calibrated to 0.60 mV.
+     - failed offset_calibrated in one of thirty samples
+     - The sink takes its gate through 100 kOhm of res_high_po.
+     - offset_calibrated over 30 samples, sign-off run: B1_FIGURES
