@@ -25,22 +25,22 @@ Findings of the first review
      - blocks gain, loop margin and the channel at ss
      - Mirror load and second stage are pfet_01v8_lvt; the load is 20/4 um.
      - opamp_ac prints V(d1), V(d2), V(tail) and the margin of every SC device in circuit.
-       Sign-off run at ss_1v62_m40: R1_FIGURES
+       Sign-off run at ss_1v62_m40: V(d1) 0.732 V, V(d2) 0.776 V (0.819 V at 15 uA), V(tail) 0.259 V; the smallest source-device margin of the 32 SC units is 47 mV and the smallest drain-device margin 101 mV, so every SC device is saturated. opamp_gain there is 78.3 dB.
    * - R2
      - With Cf = 1 pF the feedback network lags 23 to 28 deg at the crossover, and the loop margin falls
        to 35 to 52 deg.
      - blocks loop_phase_margin
      - Cf is 1.52 pF, Rz (about 8 kOhm with its switch) places a zero ahead of the output pole.
      - tia_loop (0 to 15 uA, worst printed) and tia_ac (0 and 15 uA) at every corner, sign-off run:
-       R2_FIGURES
+       loop margin 75.9 deg (tt), 83.8 deg (ss), 56.4 deg (ff); bandwidth 2.91 MHz (tt), 2.13 MHz (ss), 4.07 MHz (ff). The ff margin has 1.4 deg to spare.
    * - R3
      - A plain nfet_01v8 and pfet_01v8 switch reaches tens of kOhm at 1.0 V at ss_1v62_m40; a switch in
        series with OUT puts a pole below the crossover.
      - blocks both phase-margin rows
      - No switch in series with OUT. S_in opens the network at the op-amp's input. Every switch is an
        lvt transmission gate.
-     - switch_sweep from 0.3 to 1.1 V, review run: R3_FIGURES. opamp_ug at every corner, sign-off run:
-       R8_FIGURES
+     - switch_sweep from 0.3 to 1.1 V, review run: largest resistance 3.68 kOhm (S_in, S_pd, S_ref) and 3.63 kOhm (S_ug, both gates) at ss_1v62_m40, 1.03 kOhm at tt and 0.46 kOhm at ff; S_ug leaks 12 pA into INN at ff_1v98_105.. opamp_ug at every corner, sign-off run:
+       70.1 deg (tt), 53.6 deg (ss), 66.7 deg (ff).
    * - R4
      - The latch was both precharged while CLK is high and strobed at the rising edge, so it would decide
        one trial late on the unity-gain value.
@@ -48,12 +48,12 @@ Findings of the first review
      - Latch clock = CLK AND STROBE_EN (kit and2). It evaluates while CLK is high and precharges while
        low. STROBE_EN changes only while CLK is low. The SR latch holds CMP for the falling edge.
      - The channel bench compares CMP, as registered, with the sign of OUT - VREF at each of the seven
-       strobes (decision_errors). Review run: R4_FIGURES
+       strobes (decision_errors). Review run: no wrong decision at any corner, and in the 33 runs of the sign-off run one strobe (ss_1v62_m40, sample 7, bit 1) found OUT 3.5 mV below VREF, unsettled, where the latch's own offset decided. That run still calibrated to -0.11 mV. At the strobe of bit 6 OUT - VREF was -139 mV (ss), -7 mV (tt) and +269 mV (ff); at bit 0 +440, +488 and -42 mV.
    * - R5
      - A decision registered at the first falling edge came from the SR latch's stale state.
      - blocks offset_calibrated in about half the samples
      - Decisions are registered from the second falling edge; DONE rises at the eighth.
-     - Channel at tt_1v80_27 with the SR latch started low and high, review run: R5_FIGURES.
+     - Channel at tt_1v80_27 with the SR latch started low and high, review run: code 64 and 0.122 mV with the latch started low and with it started high..
        The controller alone (sar_cosim) gives the target code for 0, 63, 64 and 127 with the latch
        forced low and high before the first strobe, at every corner.
    * - R6
@@ -62,33 +62,33 @@ Findings of the first review
      - loses the margin of offset_calibrated
      - One extra unit flows into d2 while DEC is high, so the code rounds. The DAC unit is 1/20 um
        (20 um2).
-     - Ten seeds at ff_1v98_105 in the sign-off run, final code and residual sign: R6_FIGURES
+     - Ten seeds at ff_1v98_105 in the sign-off run, final code and residual sign: codes 59, 67, 67, 61, 65, 53, 60, 63, 64 and 71 for samples 1 to 10, residuals -0.03, +0.14, -0.09, -0.05, +0.03, +0.01, -0.10, -0.05, -0.02 and -0.02 mV, so both signs occur and every residual is within half a step (0.13 mV).
    * - R7
      - A trim current fixed by IBIAS gives a step proportional to n UT, so a calibration at 27 C does not
        hold at 105 C.
      - fails the drift row and the headline over temperature
      - The unit current comes from a replica of the input pair on a slice of VREF, so the step is a fixed
        voltage.
-     - Trim rows at every corner, sign-off run: R7_FIGURES. The temperature case (calibrate at 27 C,
+     - Trim rows at every corner, sign-off run: step 0.248, 0.245 and 0.263 mV, range 15.4, 15.2 and 16.4 mV (tt, ss, ff).. The temperature case (calibrate at 27 C,
        run at 105 C and -40 C with the code forced) comes with the drift bench, which is not built yet.
    * - R8
      - The unity-gain row named the photodiode as a load, which is parked on VREF then.
      - bench and row disagree
      - opamp_ug loads OUT with its 1 pF, the feedback network to the parked IN, the latch and INN.
-     - opamp_ug at every corner, sign-off run: R8_FIGURES
+     - opamp_ug at every corner, sign-off run: 70.1 deg (tt), 53.6 deg (ss), 66.7 deg (ff).
    * - R9
      - At ss_1v62_m40 the latch resolves 0.45 to 0.60 ns after CLK, while S_ug turns at 0.76 ns.
      - can corrupt any decision at ss
      - UG and DEC pass ten kit delay gates (dlygate4sd3_1) before the switches and Cc.
      - The channel bench prints the time from the latch resolving to the S_ug gate crossing, for bits 6
-       and 0, at every corner: R9_FIGURES
+       and 0, at every corner: bit 6 and bit 0: 3.72 and 4.02 ns (tt), 2.59 and 2.97 ns (ss), 3.06 and 2.93 ns (ff), sign-off and review runs.
    * - R10
      - With S_pd returning through 40 Ohm of metal shared with the S_ref tap, 15 uA during calibration
        shifts the result by 0.6 mV.
      - blocks offset_calibrated with the laser on
      - S_pd has its own branch from the VREF pin (port vref_pd of calsw).
      - Channel at tt_1v80_27 with 15 uA during calibration, own branch and a patched copy with a shared
-       40 Ohm segment (tests/cases/shared_vref_segment.patch), review run: R10_FIGURES
+       40 Ohm segment (tests/cases/shared_vref_segment.patch), review run: with its own branch the code is 64, as with no photocurrent, and the offset 0.16 mV; with the shared segment the offset is 0.65 mV, over the limit.
 
 Concerns without a failing case
 -------------------------------
@@ -122,7 +122,7 @@ Cases from the second reading
      - The replica has two input-pair units a side (half a pair side's area) and a 12 um2 mirror, on a
        40 mV slice. Estimated replica offset sigma about 1.5 mV, so 3 sigma is about 11 % of the slice.
      - Rows trim_range_mismatch and trim_step_mismatch of the project's configuration: ten samples at
-       each corner. CASE1_FIGURES
+       each corner. Sign-off run: range at least 13.4 mV (ss_1v62_m40, sample 6) and largest step 0.386 mV (ss_1v62_m40, sample 7) over 30 samples, both met. Before the fix (one unit a side, 27 mV slice, 1/10 um DAC units) the same rows gave 12.8 mV and 0.43 mV, the step row missed in 3 of 30 samples.
 
 Found while building
 --------------------
@@ -142,4 +142,4 @@ Found while building
        One sample at ss_1v62_m40 calibrated to 0.60 mV.
      - failed offset_calibrated in one of thirty samples
      - The sink takes its gate through 100 kOhm of res_high_po.
-     - offset_calibrated over 30 samples, sign-off run: B1_FIGURES
+     - offset_calibrated over 30 samples, sign-off run: worst 0.136 mV (ff_1v98_105, sample 2); untrimmed offsets up to 2.79 mV.

@@ -3,4 +3,8 @@
 xrf out in vss sky130_fd_pr__res_high_po w=1 l=122
 * 1.52 pF puts the feedback zero at 2.6 MHz, below the loop's crossover
 xcf in out sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+
+* ESTIMATED WIRE LOADS
+cw_in in vss 5f
+cw_out out vss 5f
 .ends feedback

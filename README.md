@@ -42,7 +42,33 @@ the sign-off run `signoff run signoff/ermtrimtia.toml` of this revision, worst o
 tt_1v80_27, ss_1v62_m40 and ff_1v98_105 and over ten fixed-seed mismatch samples where the row has them.
 No figure comes from an extracted layout or from the model yet.
 
-RESULTS_TABLE
+| Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
+|---|---|---|---|---|---|
+| Offset after calibration, worst of 10 samples (mV) | <= 0.6 | 0.113 | 0.109 | 0.136 | met |
+| Offset before calibration, worst of 10 samples (mV) | printed | 2.55 | 2.57 | 2.79 | stretch |
+| Calibration time after reset release (us) | <= 20 | 9.75 | 9.75 | 9.75 | met |
+| Supply current, dark, after calibration (uA) | <= 120 | 85.1 | | | met |
+| Transimpedance over 0 to 15 uA (kOhm) | 39.4 to 40.6 at tt, 32 to 48 | 40.00 | 43.77 | 36.07 | met |
+| Bandwidth with 2 pF (MHz) | >= 1 | 2.91 | 2.13 | 4.07 | met |
+| Loop phase margin, worst of 0 to 15 uA (deg) | >= 55 | 75.9 | 83.8 | 56.4 | met |
+| Op-amp gain loaded by the feedback network (dB) | >= 68 | 74.6 | 78.3 | 59.2 | missed at ff, pending |
+| Deviation from the best-fit line (mV) | <= 0.6 | 0.002 | 0.001 | 0.027 | met |
+| Unity-gain phase margin (deg) | >= 45 | 70.1 | 53.6 | 66.7 | met |
+| Input-referred noise, 1 kHz to 1 MHz, .noise estimate (nA) | <= 1.5 | 1.13 | | | stretch, met |
+| Trim range, smaller end (mV) | >= 12 | 15.4 | 15.2 | 16.4 | met |
+| Largest trim step (mV) | <= 0.4 | 0.248 | 0.245 | 0.263 | met |
+| Trim range over 10 mismatch samples (mV) | >= 12 | 13.7 | 13.4 | 14.9 | met |
+| Largest trim step over 10 mismatch samples (mV) | <= 0.4 | 0.375 | 0.386 | 0.380 | met |
+| Input SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 44.2 | 44.4 | 45.2 | met |
+| Tail SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 49.2 | 58.7 | 37.6 | met |
+| Input SC rout / gm ratio against one nfet_01v8 | printed | 8.19 / 1.03 | 9.03 / 1.02 | 7.44 / 1.04 | stretch |
+| Tail SC rout ratio | printed | 10.9 | 14.5 | 7.50 | stretch |
+| Model agreement, drift, controller bench, reset test and flow | | | | | not built, pending |
+
+One channel run (reset, calibration and both plateaus, 26 us) takes about 37 s on one thread at
+tt_1v80_27. The whole sign-off run takes about 13 minutes on 8 cores. `doc/datasheet.rst` is written
+from the last run by `make datasheet`, and `doc/design_review.rst` keeps the review's cases with the runs
+that cover them.
 
 Rows still missed, and parts not built yet, are listed in `signoff/pending` with their reasons.
 
@@ -82,5 +108,6 @@ ngspice 45 with XSPICE and its vlnggen script, Verilator, make and g++, and the 
 | `make corners` | the whole sign-off configuration, every corner and mismatch sample |
 | `make gmid` | gm/ID tables of the four devices at the three corners into `build/gmid`, summary in `doc/gmid.rst` |
 | `make review` | the design review's extra runs (`scripts/review_runs.sh`) |
+| `make datasheet` | writes `doc/datasheet.rst` from the last sign-off run's values |
 
 CI runs `.ci/run`, which installs what is missing and calls `make check`.
