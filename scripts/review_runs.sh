@@ -20,7 +20,7 @@ sim() {
   # every figure of the run, from the newest run log in the folder that signoff sim names
   local folder
   folder=$(tail -n 1 "$log" | sed 's/.*runs in //')
-  sed -n 's/^\([a-z_0-9]*\) = \([^ ]*\)$/\1=\2/p' "$(ls -t "$folder"/*/*/run.log | head -n 1)"
+  sed -En 's/^([a-z_0-9]+) *= *([-+0-9.eE]+).*/\1=\2/p' "$(ls -t "$folder"/*/*/run.log | head -n 1)"
 }
 
 # R3: switch resistance from 0.3 V to 1.1 V
