@@ -81,14 +81,14 @@ Findings of the first review
      - can corrupt any decision at ss
      - UG and DEC pass ten kit delay gates (dlygate4sd3_1) before the switches and Cc.
      - The channel bench prints the time from the latch resolving to the S_ug gate crossing, for bits 6
-       and 0, at every corner: bit 6 and bit 0: 3.72 and 4.02 ns (tt), 2.59 and 2.97 ns (ss), 3.06 and 2.93 ns (ff), sign-off and review runs.
+       and 0, at every corner: bit 6 and bit 0: 3.72 and 4.01 ns (tt), 2.59 and 2.96 ns (ss), 3.06 and 2.93 ns (ff), sign-off and review runs.
    * - R10
      - With S_pd returning through 40 Ohm of metal shared with the S_ref tap, 15 uA during calibration
        shifts the result by 0.6 mV.
      - blocks offset_calibrated with the laser on
      - S_pd has its own branch from the VREF pin (port vref_pd of calsw).
      - Channel at tt_1v80_27 with 15 uA during calibration, own branch and a patched copy with a shared
-       40 Ohm segment (tests/cases/shared_vref_segment.patch), review run: with its own branch the code is 64, as with no photocurrent, and the offset 0.16 mV; with the shared segment the offset is 0.65 mV, over the limit.
+       40 Ohm segment (tests/cases/shared_vref_segment.patch), review run: with its own branch the code is 64, as with no photocurrent, and the offset 0.16 mV; with the shared segment the code is 66 and the offset 0.65 mV, over the limit.
 
 Concerns without a failing case
 -------------------------------
