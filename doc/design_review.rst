@@ -32,7 +32,7 @@ Findings of the first review
      - blocks loop_phase_margin
      - Cf is 1.52 pF, Rz (about 8 kOhm with its switch) places a zero ahead of the output pole.
      - tia_loop (0 to 15 uA, worst printed) and tia_ac (0 and 15 uA) at every corner, sign-off run:
-       loop margin 75.9 deg (tt), 83.8 deg (ss), 56.4 deg (ff); bandwidth 2.91 MHz (tt), 2.13 MHz (ss), 4.07 MHz (ff). The ff margin has 1.4 deg to spare.
+       loop margin 75.6 deg (tt), 83.2 deg (ss), 56.1 deg (ff); bandwidth 2.91 MHz (tt), 2.14 MHz (ss), 4.08 MHz (ff). The ff margin has 1.1 deg to spare.
    * - R3
      - A plain nfet_01v8 and pfet_01v8 switch reaches tens of kOhm at 1.0 V at ss_1v62_m40; a switch in
        series with OUT puts a pole below the crossover.
@@ -40,7 +40,7 @@ Findings of the first review
      - No switch in series with OUT. S_in opens the network at the op-amp's input. Every switch is an
        lvt transmission gate.
      - switch_sweep from 0.3 to 1.1 V, review run: largest resistance 3.68 kOhm (S_in, S_pd, S_ref) and 3.63 kOhm (S_ug, both gates) at ss_1v62_m40, 1.03 kOhm at tt and 0.46 kOhm at ff; S_ug leaks 12 pA into INN at ff_1v98_105.. opamp_ug at every corner, sign-off run:
-       70.1 deg (tt), 53.6 deg (ss), 66.7 deg (ff).
+       69.7 deg (tt), 53.0 deg (ss), 66.3 deg (ff).
    * - R4
      - The latch was both precharged while CLK is high and strobed at the rising edge, so it would decide
        one trial late on the unity-gain value.
@@ -75,7 +75,7 @@ Findings of the first review
      - The unity-gain row named the photodiode as a load, which is parked on VREF then.
      - bench and row disagree
      - opamp_ug loads OUT with its 1 pF, the feedback network to the parked IN, the latch and INN.
-     - opamp_ug at every corner, sign-off run: 70.1 deg (tt), 53.6 deg (ss), 66.7 deg (ff).
+     - opamp_ug at every corner, sign-off run: 69.7 deg (tt), 53.0 deg (ss), 66.3 deg (ff).
    * - R9
      - At ss_1v62_m40 the latch resolves 0.45 to 0.60 ns after CLK, while S_ug turns at 0.76 ns.
      - can corrupt any decision at ss
@@ -93,8 +93,9 @@ Findings of the first review
 Concerns without a failing case
 -------------------------------
 
-- CPU time: one channel run takes about 37 s on one thread at tt_1v80_27. The sign-off run's 33
-  channel runs take about 9 minutes on 8 cores, where each run slows to about 2 minutes.
+- CPU time: one channel run takes about 37 s on one thread at tt_1v80_27. In the sign-off run the
+  33 channel runs share 8 cores, where each slows to about 2 minutes, and the whole CI run took
+  11.4 minutes.
 - The SC saturation margin is tightest at ff_1v98_105 for the tail units in circuit (opamp_ac), and
   slow-hot (ss at 105 C) is tighter still in a hand run of the units, where it stays positive. That
   crossing is not a locked corner.

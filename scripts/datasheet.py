@@ -61,7 +61,7 @@ def main():
     if not found:
         sys.exit(f"datasheet: {values_path} holds no values")
 
-    width = (44, 14, 12, 12, 12, 8, 10)
+    width = (28, 20, 12, 12, 12, 6, 10)
     rule = "  ".join("=" * size for size in width)
     heading = ("Row", "Limit", *CORNERS, "Unit", "Netlist")
     lines = [

@@ -45,15 +45,15 @@ No figure comes from an extracted layout or from the model yet.
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
 |---|---|---|---|---|---|
 | Offset after calibration, worst of 10 samples (mV) | <= 0.6 | 0.113 | 0.109 | 0.136 | met |
-| Offset before calibration, worst of 10 samples (mV) | printed | 2.55 | 2.57 | 2.79 | stretch |
+| Offset before calibration, worst of 10 samples (mV) | printed | 2.55 | 2.56 | 2.80 | stretch |
 | Calibration time after reset release (us) | <= 20 | 9.75 | 9.75 | 9.75 | met |
 | Supply current, dark, after calibration (uA) | <= 120 | 85.1 | | | met |
 | Transimpedance over 0 to 15 uA (kOhm) | 39.4 to 40.6 at tt, 32 to 48 | 40.00 | 43.77 | 36.07 | met |
-| Bandwidth with 2 pF (MHz) | >= 1 | 2.91 | 2.13 | 4.07 | met |
-| Loop phase margin, worst of 0 to 15 uA (deg) | >= 55 | 75.9 | 83.8 | 56.4 | met |
+| Bandwidth with 2 pF (MHz) | >= 1 | 2.91 | 2.14 | 4.08 | met |
+| Loop phase margin, worst of 0 to 15 uA (deg) | >= 55 | 75.6 | 83.2 | 56.1 | met |
 | Op-amp gain loaded by the feedback network (dB) | >= 68 | 74.6 | 78.3 | 59.2 | missed at ff, pending |
 | Deviation from the best-fit line (mV) | <= 0.6 | 0.002 | 0.001 | 0.027 | met |
-| Unity-gain phase margin (deg) | >= 45 | 70.1 | 53.6 | 66.7 | met |
+| Unity-gain phase margin (deg) | >= 45 | 69.7 | 53.0 | 66.3 | met |
 | Input-referred noise, 1 kHz to 1 MHz, .noise estimate (nA) | <= 1.5 | 1.13 | | | stretch, met |
 | Trim range, smaller end (mV) | >= 12 | 15.4 | 15.2 | 16.4 | met |
 | Largest trim step (mV) | <= 0.4 | 0.248 | 0.245 | 0.263 | met |
@@ -66,7 +66,7 @@ No figure comes from an extracted layout or from the model yet.
 | Model agreement, drift, controller bench, reset test and flow | | | | | not built, pending |
 
 One channel run (reset, calibration and both plateaus, 26 us) takes about 37 s on one thread at
-tt_1v80_27. The whole sign-off run takes about 13 minutes on 8 cores. `doc/datasheet.rst` is written
+tt_1v80_27. The whole CI run, from a clean clone, took 11.4 minutes on 8 cores. `doc/datasheet.rst` is written
 from the last run by `make datasheet`, and `doc/design_review.rst` keeps the review's cases with the runs
 that cover them.
 
@@ -91,7 +91,7 @@ Each block is one hand-written SPICE subcircuit under `ip/`. The controller is S
 | sarctl | ip/sarctl.spice | vdd vss clk rst_n cmp code0..code6 ug dec cal strobe_en done | simulation view of the controller: sar_cal through d_cosim, bridges and kit buffers |
 | sar_cal | rtl/sar_cal.sv | clk rst_n cmp code[6:0] ug dec cal strobe_en done | calibration controller |
 
-Two ports differ from the plan. trimdac has vss, for its local inverters and the half-step unit's idle
+Two ports differ from the block table of "ermtrimtia architecture" (section Blocks and ports). trimdac has vss, for its local inverters and the half-step unit's idle
 path. calsw has vref_pd, the separate branch from the VREF pin that S_pd returns through.
 
 ## Running it
