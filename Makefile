@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ermtrimtia.toml
 PYTHON  ?= python3
 
-.PHONY: all typ corners gmid check review datasheet clean
+.PHONY: all typ corners crossings gmid check review datasheet clean
 all: check
 
 include mk/cosim.mk
@@ -12,6 +12,22 @@ typ: cosim
 
 corners: cosim
 	$(SIGNOFF) run $(CONFIG)
+
+# CROSSING CORNERS
+# The nominal sample of each block's bench at points that no locked corner holds, on the schematic.
+# signoff sim exits non-zero on any miss, so the table's generator judges the run.
+CROSSING_BENCHES := opamp_ac,tia_loop,tia_ac,tia_dc,opamp_ug,trim,sc_device,channel
+CROSSING_CORNERS := tt_1v62_105,tt_1v98_m40,ss_1v62_105,ss_1v98_m40,ff_1v62_105,ff_1v98_m40,sf_1v62_105,sf_1v98_m40,fs_1v62_105,fs_1v98_m40
+JOBS ?= 4
+CROSSING_RUN = $(SIGNOFF) sim crossings/crossings.toml $(subst $(comma),$(space),$(CROSSING_BENCHES)) \
+	--corner $(CROSSING_CORNERS) --schematic --samples 0 -j $(JOBS) --out build/crossings
+comma := ,
+space := $(empty) $(empty)
+
+crossings: cosim
+	-$(CROSSING_RUN) > build/crossings.log 2>&1
+	$(PYTHON) scripts/crossings.py --values build/crossings/spec/values.csv --benches $(CROSSING_BENCHES) \
+	  --command "make crossings" --out doc/crossings.rst
 
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid --doc doc/gmid.rst

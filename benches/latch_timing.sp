@@ -1,7 +1,5 @@
 latch timing and kickback
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/latch.spice
-.param vdd=1.8
 
 * SUPPLIES
 vdd vdd 0 {vdd}

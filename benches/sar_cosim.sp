@@ -1,9 +1,6 @@
 SAR calibration controller in co-simulation with a comparator stand-in
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../ip/sarctl.spice
-.param vdd=1.8
 
 * SUPPLY AND CLOCK
 vsupply vdd 0 {vdd}

@@ -2,9 +2,6 @@ SC devices against a single nfet_01v8 of equal total length, 10 uA at 0.9 V drai
 * Compared as in "Self-Cascode Structures Using Optional devices in Standard CMOS Technology",
 * sections II.A and III.A (Table I)
 
-.param vdd=1.8
-
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/sc_nfet_in.spice
 .include ../ip/sc_nfet_tail.spice
 

@@ -1,7 +1,5 @@
 calsw switch sweep
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/calsw.spice
-.param vdd=1.8
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {vdd}
