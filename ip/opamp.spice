@@ -51,10 +51,4 @@ xrz cz cs vss sky130_fd_pr__res_high_po w=0.35 l=7
 * Cc switch, open while dec is high; its on-resistance is part of Rz
 xccn cs decb d2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xccp cs dec d2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ESTIMATED WIRE LOADS
-cw_d1 d1 vss 5f
-cw_d2 d2 vss 5f
-cw_tail tail vss 8f
-cw_out out vss 20f
 .ends opamp

@@ -52,10 +52,4 @@ xinvn6 codeb6 code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xinvp6 codeb6 code6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinvnd decb dec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvpd decb dec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* ESTIMATED WIRE LOADS
-* d1 and d2 run across the unit array
-cw_vbp vbp vss 50f
-cw_d1 d1 vss 10f
-cw_d2 d2 vss 10f
 .ends trimdac

@@ -23,9 +23,4 @@ xma vbp rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 p
 * DAC BIAS DIODE
 * 158 DAC units carry the difference, so one unit is 1/158 of gm x slice (0.25 mV step at tt)
 xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 mult=158 m=158 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ESTIMATED WIRE LOADS
-cw_slice slice vss 5f
-cw_rtail rtail vss 5f
-cw_vbp vbp vss 20f
 .ends trimref
