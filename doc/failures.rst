@@ -90,3 +90,25 @@ Benches
 - **The SR latch's start state could not be set with .ic and a parameter**, because ngspice's
   parameter substitution breaks the .ic line. The channel bench drives a short current pulse into
   the latch instead.
+
+Layout
+------
+
+These figures come from the extracted core (`signoff extract` and the core's sign-off configuration).
+
+- **Extra device on vbp in LVS.** The DAC array has one more slot than units, and the spare was
+  first drawn with its drain on vdd and its gate on vbp. netgen kept it, so the layout had 33 classes
+  of pfet_01v8_lvt against 32 in the schematic. The spare's gate now goes to vdd, and a two-unit
+  cell may carry a different gate net on each finger.
+- **rpm.2 between the resistors** (KLayout, three places). The four resistors stood 1 um apart in
+  their row, which left their rpm regions about 0.5 um apart against 0.84 um. Each resistor now
+  keeps 0.5 um more on each side.
+- **Wiring capacitance on the op-amp's nodes.** With the vertical met1 spines to the right of the
+  DAC array, every track of the short analog rows ran some 300 um across to them, and the extraction
+  gave 305 fF on d1, 412 fF on d2 and 298 fF on OUT. The spines now stand left of the rows, with d1,
+  d2 and OUT nearest, which gives 65 fF, 137 fF and 239 fF. Of OUT's share, 95 fF is the
+  extraction's own coupling from the MIM's bottom plate to its top plate.
+- **opamp_ac gives no figure on the extracted core.** Its loop of self-cascode saturation margins
+  reads @m device parameters, which the extracted netlist does not have, and every such line is an
+  ngspice error. This is still open. A copy of the bench without that loop gives 74.6 dB at
+  tt_1v80_27, 78.2 dB at ss_1v62_m40 and 59.0 dB at ff_1v98_105 on the extracted core.
