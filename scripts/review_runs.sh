@@ -43,6 +43,12 @@ for start in 0 1; do
     | grep -E '^(code|offset_mv|decision_errors)='
 done
 
+# R5: the controller alone, target codes 0, 63, 64 and 127 with the latch stale low and high
+for corner in ss_1v62_m40 tt_1v80_27 ff_1v98_105; do
+  echo "R5 sar_cosim $corner"
+  sim "$config" sar_cosim --corner "$corner" | grep -E '^(code_target|stale_cmp|done_us)'
+done
+
 # R10: 15 uA during calibration, with S_pd on its own branch and on a shared 40 Ohm segment
 echo "R10 channel tt_1v80_27 iph_cal=15u, own branch"
 sim "$config" channel --corner tt_1v80_27 --samples 0 --at iph_cal=15e-6 \
