@@ -1,4 +1,4 @@
-* opamp_ac: op-amp DC gain loaded by the feedback network, with the SC operating points
+* opamp_ac: op-amp DC gain loaded by the feedback network
 .include ../ip/core.spice
 .include ../ip/feedback.spice
 
@@ -35,26 +35,6 @@ foreach current 15e-6 0
   op
   echo photocurrent $current
   print v(out) v(xdut.d1) v(xdut.d2) v(xdut.xamp.tail) v(xdut.xref.rtail)
-
-  * saturation margins, vds - vdsat, of every SC device in circuit
-  let src_worst = 1000
-  let drn_worst = 1000
-  foreach unit xamp.xbias xamp.xtail0 xamp.xtail1 xamp.xtail2 xamp.xtail3 xamp.xinn0 xamp.xinn1 xamp.xinn2 xamp.xinn3 xamp.xinp0 xamp.xinp1 xamp.xinp2 xamp.xinp3 xamp.xsink0 xamp.xsink1 xamp.xsink2 xamp.xsink3 xamp.xsink4 xamp.xsink5 xamp.xsink6 xamp.xsink7 xamp.xsink8 xamp.xsink9 xref.xrepa0 xref.xrepa1 xref.xrepb0 xref.xrepb1 xref.xreptail0 xref.xreptail1
-    set source = @m.xdut.{$unit}.xs.msky130_fd_pr__nfet_01v8
-    set drain = @m.xdut.{$unit}.xd.msky130_fd_pr__nfet_01v8_lvt
-    let src_margin = 1000*({$source}[vds] - {$source}[vdsat])
-    let drn_margin = 1000*({$drain}[vds] - {$drain}[vdsat])
-    echo sc $unit source $&src_margin mV drain $&drn_margin mV
-    if src_margin < src_worst
-      let src_worst = src_margin
-    end
-    if drn_margin < drn_worst
-      let drn_worst = drn_margin
-    end
-  end
-  let sc_source_margin_mv = src_worst
-  let sc_drain_margin_mv = drn_worst
-  print sc_source_margin_mv sc_drain_margin_mv
 
   ac dec 10 1 1g
   let gain = db(v(out)/v(inn))

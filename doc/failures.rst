@@ -7,23 +7,289 @@ The figures come from schematic runs of the benches named.
 Op-amp and compensation
 -----------------------
 
-- **Loop phase margin 52.5 deg at ff_1v98_105** (tia_loop, first Rz of about 5 kOhm).
-  The zero of Rz sat near 80 MHz, far above the second-stage pole at 15 uA of photocurrent.
-  Rz was raised. At about 9 kOhm the unity-gain phase fell to 43 deg at ss_1v62_m40 (opamp_ug),
-  because cold high-resistance poly moved the zero low and pushed that loop's crossover past 30 MHz.
-  Rz is now 7 um of res_high_po (about 8 kOhm with the switch), which gives 55.2 deg at ff_1v98_105
-  and 50.9 deg at ss_1v62_m40. Both rows are met, with little margin.
-- **Op-amp gain short of 68 dB at ff_1v98_105 and 15 uA** (opamp_ac). Three attempts are recorded:
+The second revision of the op-amp moved the gain from the second stage into the first. The drive is
+now denser than the mirror load, so d2 sits below d1 and xload2 is well saturated at every corner.
+The compensation was raised to hold the loop margin with the drawn core's estimated parasitics in
+the schematic (25 fF on d1 and d2, 30 fF on the tail and 20 fF on OUT inside the op-amp).
+
+Hand analysis
+~~~~~~~~~~~~~
+
+We use A1 = gm1 / (gds_in + gds_load2) and A2 = gm2 / (gds_drive + gds_sink + 1/Rf). An SC unit's
+output conductance is taken as gds_S gds_D / gm_D, and gm1 as four source devices. The printed values
+come from opamp_op at ff_1v98_105 and 15 uA (schematic). The first revision was printed with its
+own wire loads (5 fF on d1 and d2). Rf is 36.1 kOhm there (channel, tz_kohm), so 1/Rf is 27.7 uA/V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - First revision
+     - Second revision
+   * - Drive and sink
+     - 40/1 um, 10 units (50 uA)
+     - 40/2.5 um, 14 units (70 uA)
+   * - d1, d2 (V)
+     - 1.420, 1.569
+     - 1.422, 1.300
+   * - Input unit, source device gm, gds (uA/V)
+     - 41.5, 1.40
+     - 41.8, 1.51
+   * - Input unit, drain device gm, gds (uA/V)
+     - 48.7, 0.72
+     - 49.2, 0.80
+   * - xload2 Vsd, Vdsat (mV)
+     - 410, 293
+     - 679, 292
+   * - xload2 gds (uA/V)
+     - 1.46
+     - 0.25
+   * - Drive gm, gds (uA/V)
+     - 282, 3.91
+     - 256, 1.14
+   * - Drive Vdsat (mV)
+     - 205
+     - 386
+   * - Sink unit, source device gds, drain device gm, gds (uA/V)
+     - 5.63, 99.8, 1.39
+     - 5.63, 99.8, 1.39
+   * - gm1, gds_in (uA/V)
+     - 166, 0.08
+     - 167, 0.10
+   * - A1
+     - 40.6 dB
+     - 53.7 dB
+   * - gds_sink (uA/V)
+     - 0.78
+     - 1.10
+   * - A2
+     - 18.8 dB
+     - 18.6 dB
+   * - A1 + A2
+     - 59.4 dB
+     - 72.3 dB
+   * - opamp_ac.gain_db
+     - 59.2 dB
+     - 72.3 dB
+
+In the first revision the drive (W/L 40 at 35 uA) needed only 0.41 V of Vsg, less than the load's
+0.56 V, so xload2 sat 0.12 V above its saturation voltage and took 95 % of the conductance at d2.
+The drive now has W/L 16, which is denser than the load (W/L 5 at about 10 uA) even at 55 uA, so
+its Vsg exceeds the load's and d2 moves below d1. gds_load2 falls from 1.46 to 0.25 uA/V and the
+first stage gains 13 dB.
+
+The second stage stays near 18.6 dB. Rf takes 27.7 of the 29.9 uA/V at OUT, so A2 is close to
+gm2 Rf, and gm2 only follows the drive's current at a fixed overdrive. The 20 uA added to the sink
+holds gm2 at the higher overdrive, and the supply current limit bounds any further step.
+
+The drive's larger gate (100 um2) and the higher wire loads cost loop margin, which the compensation
+recovers. Cc is 40 x 40 um (3.22 pF at tt), Rz is 8.5 um of res_high_po (9.4 kOhm at tt, plus the
+switch) and Cf is 30 x 30 um (1.82 pF at tt). The larger Cc lowers the op-amp's unity-gain frequency,
+which helps both loops, and the larger Cf moves the feedback zero from 2.6 MHz to 2.2 MHz at tt.
+
+Results
+~~~~~~~
+
+Schematic runs of the second revision, worst over the photocurrents each bench sweeps. The extra
+loads column is tia_loop with 50 fF more on OUT, 30 fF more on INN and 100 fF more on IN than the loop
+fixture's wire loads, run from a local copy of the fixture that is not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - opamp_ac (dB)
+     - tia_loop (deg)
+     - tia_loop, extra loads (deg)
+     - opamp_ug (deg)
+     - tia_ac (MHz)
+     - opamp_op margin (mV)
+   * - tt_1v80_27
+     - 76.6
+     - 79.6
+     - 78.6
+     - 68.2
+     - 2.33
+     - 42.9
+   * - ss_1v62_m40
+     - 78.5
+     - 95.2
+     - 94.4
+     - 60.2
+     - 1.82
+     - 48.4
+   * - ff_1v98_105
+     - 72.3
+     - 63.7
+     - 62.8
+     - 68.5
+     - 3.10
+     - 32.0
+   * - tt_1v62_105
+     - 73.0
+     - 77.3
+     - 76.3
+     - 72.0
+     - 2.21
+     - 26.5
+   * - tt_1v98_m40
+     - 79.1
+     - 84.4
+     - 83.4
+     - 61.6
+     - 2.38
+     - 56.8
+   * - ss_1v62_105
+     - 73.0
+     - 87.4
+     - 86.4
+     - 71.2
+     - 1.69
+     - 20.4
+   * - ss_1v98_m40
+     - 79.5
+     - 95.2
+     - 94.5
+     - 55.7
+     - 1.82
+     - 51.4
+   * - ff_1v62_105
+     - 71.5
+     - 65.0
+     - 64.0
+     - 69.6
+     - 3.07
+     - 32.0
+   * - ff_1v98_m40
+     - 78.0
+     - 71.2
+     - 70.2
+     - 65.6
+     - 3.29
+     - 62.1
+   * - sf_1v62_105
+     - 73.0
+     - 75.1
+     - 74.1
+     - 75.6
+     - 2.24
+     - 29.7
+   * - sf_1v98_m40
+     - 79.4
+     - 86.1
+     - 85.0
+     - 65.2
+     - 2.36
+     - 59.8
+   * - fs_1v62_105
+     - 70.5
+     - 78.1
+     - 77.1
+     - 64.0
+     - 2.14
+     - 23.3
+   * - fs_1v98_m40
+     - 78.2
+     - 84.6
+     - 83.9
+     - 52.8
+     - 2.34
+     - 53.7
+
+tia_dc.inl_mv stays at or below 0.003 mV at every corner, and tia_noise gives 1.14 nA at tt_1v80_27. The channel bench (nominal run, no mismatch
+samples) gives 105.2 uA of supply current at tt_1v80_27 against 85.1 uA before.
+
+The channel still calibrates. These are channel runs of the second revision (schematic), nominal
+unless a sample is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and sample
+     - Offset after calibration (mV)
+     - Untrimmed offset (mV)
+     - Calibration time (us)
+     - Final code
+     - Supply current (uA)
+   * - tt_1v80_27
+     - 0.015
+     - 0.260
+     - 9.75
+     - 65
+     - 105.2
+   * - ss_1v62_m40
+     - 0.014
+     - 0.239
+     - 9.75
+     - 65
+     - 105.5
+   * - ff_1v98_105
+     - 0.101
+     - 0.421
+     - 9.75
+     - 66
+     - 105.7
+   * - ff_1v98_105, seed 1, sample 1
+     - 0.103
+     - 0.458
+     - 9.75
+     - 63
+     - 106.7
+   * - ff_1v98_105, seed 1, sample 2
+     - 0.090
+     - 0.920
+     - 9.75
+     - 60
+     - 105.1
+   * - ss_1v62_105
+     - 0.070
+     - 0.430
+     - 9.75
+     - 66
+     - 115.5
+   * - ff_1v62_105
+     - 0.062
+     - 0.452
+     - 9.75
+     - 66
+     - 105.5
+
+Attempts that failed
+~~~~~~~~~~~~~~~~~~~~
+
+- **Loop phase margin 52.5 deg at ff_1v98_105** (tia_loop, first revision, first Rz of about 5 kOhm).
+  The zero of Rz sat near 80 MHz, far above the second-stage pole at 15 uA of photocurrent. At about
+  9 kOhm the unity-gain phase fell to 43 deg at ss_1v62_m40 (opamp_ug), because cold high-resistance
+  poly moved the zero low and pushed that loop's crossover past 30 MHz. The first revision kept 7 um
+  of res_high_po with Cc at 2 pF, for 55.2 deg and 50.9 deg.
+- **Op-amp gain short of 68 dB at ff_1v98_105 and 15 uA** (opamp_ac, first revision). Three attempts
+  were recorded on the first revision:
 
   1. Load 8/1.5 um, drive 48/1.5 um: 68.5 dB at tt, 71.8 dB at ss, 58.2 dB at ff. The first stage
      (40 dB at ff) is limited by the mirror load's output conductance, the second (19 dB) by Rf on a
      drive that carries only 35 uA at 15 uA.
   2. Load 10/2 um, drive 96/0.5 um: the gain fell to 32.5 dB at ff and the unity-gain phase at ss
      to 17 deg. The cause was not analysed further and the change was dropped.
-  3. Load 20/4 um, drive 40/1 um: 74.6 dB at tt, 78.3 dB at ss, 59.2 dB at ff (final figures).
+  3. Load 20/4 um, drive 40/1 um: 74.6 dB at tt, 78.3 dB at ss, 59.2 dB at ff. A longer load (20/8 um)
+     gave 52.7 dB at ff, because its higher saturation voltage took xload2 further out of saturation.
 
-  At ff the load still sits at 0.41 V of Vsd against a 0.29 V saturation voltage at 15 uA, and Rf
-  (36 kOhm there) loads the second stage. The row stands in the pending list with this figure.
+  The second revision meets the row, as analysed above. The attempts on the way, all with the higher
+  wire loads, were these:
+
+  4. Drive 40/2 um, 14 sink units, Cc 2.05 pF, Rz 7 um, Cf 1.52 pF: 71.8 dB at ff_1v98_105 but
+     69.7 dB at fs_1v62_105, and the loop margin fell to 51.1 deg at ff_1v98_105 (50.3 deg with the
+     extra loads), with the larger drive gate on d2 and the higher wire loads.
+  5. The same with Rz at 10 um and at 13 um: the loop reached 58.0 and 64.2 deg at ff_1v98_105, but
+     the unity-gain phase fell to 40.5 and 21.9 deg at ss_1v62_m40. Rz alone cannot serve both loops,
+     so Cc was raised instead.
+  6. Cc 3.22 pF, Cf 1.82 pF, Rz 7.5 um and a shorter drive (40/1.5 um) for more gm2: 69.7 deg of loop
+     margin with the extra loads at ff_1v98_105, but 67.6 dB at fs_1v62_105. The shorter drive's Vsg
+     fell below the load's again and xload2 lost its margin.
+  7. Drive 40/2.5 um with 13 sink units: 69.5 dB at fs_1v62_105, so 14 units were kept.
+  8. Rz at 9.5 um: the loop gained 3 deg at ff_1v98_105, but the unity-gain phase fell to 46.9 deg at
+     ss_1v98_m40 and 46.0 deg at fs_1v98_m40, where cold poly and the high supply give the fastest
+     op-amp. Rz is 8.5 um.
+
 - **Tail and sink units out of saturation at ff_1v98_105** (first SC sizing, OUT at 0.37 V).
   The drain device of a short, narrow tail unit entered triode at the output. The tail unit was
   widened into weak inversion (source 32/2 um, drain 40/1 um), which works from 0.2 V.

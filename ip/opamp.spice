@@ -25,9 +25,10 @@ xinp3 d2 inp tail vss sc_nfet_in
 xload1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.5
 xload2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.5
 
-* SECOND STAGE
-* W/L 40 needs less Vsg than the load at 50 uA, so d2 settles above d1
-xdrive out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=6.96 pd=45 ps=52
+* SECOND STAGE, 14 SINK UNITS FOR 70 UA
+* W/L 16 runs denser than the load even at 55 uA (15 uA photocurrent), so d2 sits below d1 and
+* xload2 stays 0.39 V above its saturation voltage at ff_1v98_105
+xdrive out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * The sink takes its gate through 100 kOhm. OUT swings rail to rail in the decide phase, and without
 * the resistor the sink's gate-drain charge kicks the tail and the trim reference through the shared
 * bias line, which does not recover within the 500 ns of a decision.
@@ -42,19 +43,24 @@ xsink6 out nsink vss vss sc_nfet_tail
 xsink7 out nsink vss vss sc_nfet_tail
 xsink8 out nsink vss vss sc_nfet_tail
 xsink9 out nsink vss vss sc_nfet_tail
+xsink10 out nsink vss vss sc_nfet_tail
+xsink11 out nsink vss vss sc_nfet_tail
+xsink12 out nsink vss vss sc_nfet_tail
+xsink13 out nsink vss vss sc_nfet_tail
 
 * COMPENSATION
-* Cc about 2 pF puts the op-amp unity gain near 15 MHz, bottom plate on out
-xcc cz out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* Rz near 8 kOhm with the switch: more helps the loop at ff_1v98_105, less the unity-gain phase at ss_1v62_m40
-xrz cz cs vss sky130_fd_pr__res_high_po w=0.35 l=7
+* Cc 3.2 pF at tt, bottom plate on out
+xcc cz out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Rz 9.4 kOhm at tt plus the switch. More helps the loop at ff_1v98_105, less the unity-gain phase at
+* ss_1v98_m40 and fs_1v98_m40.
+xrz cz cs vss sky130_fd_pr__res_high_po w=0.35 l=8.5
 * Cc switch, open while dec is high; its on-resistance is part of Rz
 xccn cs decb d2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xccp cs dec d2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ESTIMATED WIRE LOADS
-cw_d1 d1 vss 5f
-cw_d2 d2 vss 5f
-cw_tail tail vss 8f
+cw_d1 d1 vss 25f
+cw_d2 d2 vss 25f
+cw_tail tail vss 30f
 cw_out out vss 20f
 .ends opamp
