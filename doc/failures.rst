@@ -271,7 +271,7 @@ Attempts that failed
   2. Load 10/2 um, drive 96/0.5 um: the gain fell to 32.5 dB at ff and the unity-gain phase at ss
      to 17 deg. The cause was not analysed further and the change was dropped.
   3. Load 20/4 um, drive 40/1 um: 74.6 dB at tt, 78.3 dB at ss, 59.2 dB at ff. A longer load (20/8 um)
-     gave 52.7 dB at ff, because its higher saturation voltage took xload2 further out of saturation.
+     gave 52.7 dB at ff.
 
   The second revision meets the row, as analysed above. The attempts on the way, all with the higher
   wire loads, were these:
