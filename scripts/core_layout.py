@@ -16,12 +16,12 @@ SIZES = {
     # opamp
     "xinn": 4,                               # units a side
     "xtail": 4,
-    "xsink": 10,
+    "xsink": 14,
     "xload": dict(w=20, l=4, nf=4),          # xload1, xload2
-    "xdrive": dict(w=40, l=1, nf=8),
+    "xdrive": dict(w=40, l=2.5, nf=8),
     "xrsink": dict(w=0.35, l=107),
-    "xcc": dict(w=32, l=32),
-    "xrz": dict(w=0.35, l=7),
+    "xcc": dict(w=40, l=40),
+    "xrz": dict(w=0.35, l=8.5),
     "xccn": dict(w=2, l=0.15),
     "xccp": dict(w=2, l=0.35),
     # trimref
