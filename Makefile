@@ -3,7 +3,7 @@ CONFIG  := signoff/ermtrimtia.toml
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all typ corners crossings gmid check review datasheet layout layout-gds layout-png clean
+.PHONY: all typ corners crossings gmid check review datasheet layout layout-gds layout-png trim-seeds clean
 all: check
 
 include mk/cosim.mk
@@ -53,6 +53,18 @@ layout-png: layout-gds
 
 review: cosim
 	scripts/review_runs.sh
+
+# signoff sim exits non-zero when a sample misses a row's limit, so each run's status is ignored and
+# trim_seeds.py fails instead when a run is missing or a figure cannot be read.
+trim-seeds:
+	mkdir -p build/trim_seeds
+	for corner in ss_1v62_m40 ff_1v98_105; do \
+	  $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 100 --seed 1 -j 2 \
+	    --out build/trim_seeds/$$corner > build/trim_seeds/$$corner.log 2>&1; \
+	  tail -n 1 build/trim_seeds/$$corner.log; \
+	done
+	$(PYTHON) scripts/trim_seeds.py --runs build/trim_seeds --corners ss_1v62_m40,ff_1v98_105 \
+	  --samples 100 --seed 1 --out doc/trim_mismatch.rst
 
 clean:
 	rm -rf build

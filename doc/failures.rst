@@ -297,6 +297,12 @@ Attempts that failed
 Trim DAC
 --------
 
+The step is 2 Iu / gm1. The replica pair (two input units a side) turns the 40 mV slice into a current
+difference Idiff of about gm1 x slice / 2, and the diode of N = 158 DAC units takes it, so Iu = Idiff / N and
+the step is close to slice / N (0.253 mV), less the pair's compression at 40 mV. The trim bench gives
+0.246 mV at tt_1v80_27, 0.244 mV at ss_1v62_m40 and 0.250 mV at ff_1v98_105 (schematic, nominal).
+Margins below are |Vds| - |Vdsat| as printed by trim_op at codes 0, 64 and 127 (schematic, nominal).
+
 - **Trim step and range over mismatch** (rows trim_step_mismatch and trim_range_mismatch, ten samples
   at each corner). Three attempts are recorded:
 
@@ -317,6 +323,37 @@ Trim DAC
   scales the mismatch draw.
 - **Largest step 0.36 mV at ff_1v98_105** with 50 DAC units in the reference diode.
   The diode now has 56 units, giving 0.25 mV at tt and 0.28 mV at ff.
+- **Mirror at its knee at ff_1v98_105** (trim_op, schematic). xma (4/3 um) had Vsd 0.349 V against Vdsat
+  0.345 V (4.3 mV of margin), gm 15.3 uA/V and gds 2.05 uA/V at 3.19 uA, while xmb had gds 0.199 uA/V.
+  xma's Vsd is the DAC diode's Vsg, and the diode (1/20 um units at 21.5 nA, gm/Id 9.5) needs only 0.349 V
+  there. The extra current through xma's gds grew with temperature, and the design review's trim runs at
+  ff gave a range 7.9 % higher at 105 C than at -40 C. We kept the diode and lowered the mirror's Vdsat instead. At W/L 4
+  (16/4 um) trim_op prints for xma gm 25.8 uA/V, gds 0.58 uA/V, Vsd 0.344 V and Vdsat 0.216 V at ff
+  (128 mV of margin), and gm 35.0 uA/V, gds 0.119 uA/V, Vsd 0.780 V and Vdsat 0.127 V at ss_1v62_m40.
+  The range at ff now moves from 15.12 mV at -40 C to 15.61 mV at 105 C (+3.3 %), and what is left is the
+  replica pair's compression at 40 mV, which eases as the pair's gm/Id falls with temperature.
+- **Largest step at 3 sigma over 0.4 mV** (trim, schematic, 30 seeds from seed 10001 at ss_1v62_m40).
+  The largest step sits at the 63 to 64 carry, where the error of bit 6 against bits 0 to 5 has a sigma of
+  sqrt(127) unit sigmas. The kit gives pfet_01v8_lvt a threshold mismatch of 10.89 mV um / sqrt(WL),
+  2.44 mV for the 1/20 um unit. trim_op prints the unit's gm/Id as 12.8 at ss_1v62_m40 (0.340 uA/V at
+  26.6 nA) and 9.5 at ff_1v98_105, so the unit sigma is 3.1 % at ss and 2.3 % at ff, and the carry's
+  sigma 35 % of a step at ss. The runs agree: range_low_mv - range_high_mv, which is the carry step, has a
+  mean of 0.271 mV and a sigma of 0.099 mV. Three attempts are recorded:
+
+  1. Mirror at 16/4 um alone: largest step mean 0.308 mV, sigma 0.049 mV, mean + 3 sigma 0.455 mV
+     (0.457 mV before), range mean - 3 sigma 13.19 mV (13.16 mV before). Seed 10008 gives 0.408 mV and
+     seed 10016 0.493 mV, so the ten-sample row trim_step_mismatch also misses with these seeds.
+  2. Wider units at L = 20 um (trim_op operating points, the diode resized with them): gm/Id at
+     ss_1v62_m40 rises to 15.8 at W = 2 um and 18.3 at W = 4 um, so the unit sigma only falls to 2.7 %
+     and 2.2 %. At W = 4 um the carry's sigma is still about 25 % (mean + 3 sigma near 0.44 mV, an
+     estimate), for four times the array's area, and xma's margin at ff falls to 43 mV.
+  3. Narrower units (W = 0.5 um): gm/Id 9.9 at ss, unit sigma 3.4 %, worse.
+
+  Iu is fixed by the step (Iu = step x gm1 / 2, 26.6 nA at ss), and 20 um is the longest length the
+  pfet_01v8_lvt model has. In strong inversion the unit's current sigma then goes as 1 / (L sqrt(Iu)) and
+  does not depend on W, so no unit size in this structure reaches the 1.4 % that a 3-sigma step of
+  0.4 mV needs. Reaching it takes about 45 um of effective length (two or three units in series), a
+  larger gm1 in the op-amp, or a segmented bit 6. The 100-seed record keeps the miss.
 
 Latch and switches
 ------------------

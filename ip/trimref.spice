@@ -16,11 +16,12 @@ xreptail0 rtail ibias vss vss sc_nfet_tail
 xreptail1 rtail ibias vss vss sc_nfet_tail
 
 * MIRROR
-* the pair's current difference leaves vbp through the diode below; 12 um2 for matching
-xmb rb rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma vbp rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* xma's Vsd is the DAC diode's Vsg, only 0.34 V at ff_1v98_105, so the pair runs at W/L 4 for a Vdsat
+* near 0.22 V there. 64 um2 a device keeps the mirror's share of the unit-current error near 1.5 %.
+xmb rb rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xma vbp rb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * DAC BIAS DIODE
-* 158 DAC units carry the difference, so one unit is 1/158 of gm x slice (0.25 mV step at tt)
+* 158 DAC units carry the difference, so one unit is 1/158 of gm x slice (0.245 mV step at tt)
 xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 mult=158 m=158 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends trimref
