@@ -59,7 +59,7 @@ review: cosim
 trim-seeds:
 	mkdir -p build/trim_seeds
 	for corner in ss_1v62_m40 ff_1v98_105; do \
-	  $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 100 --seed 1 -j 2 \
+	  $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --schematic --samples 100 --seed 1 -j $(JOBS) \
 	    --out build/trim_seeds/$$corner > build/trim_seeds/$$corner.log 2>&1; \
 	  tail -n 1 build/trim_seeds/$$corner.log; \
 	done

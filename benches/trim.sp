@@ -31,6 +31,10 @@ xbdecb vdd vss vss vdd vdd decb sky130_fd_sc_hd__buf_1
 xdut vdd vss vref out out ibias vref dec decb code0 code1 code2 code3 code4 code5 code6 core
 cload out 0 1p
 
+* KLU and straight gmin stepping nearly halve the sweep's time, with the same figures to eight digits.
+* The channel's transient does not start under KLU, so the options stay on this bench.
+.option klu noopiter
+
 .control
 dc vcode 0 127 1
 let offset = v(out) - v(vref)

@@ -2,6 +2,7 @@
 .include ../ip/opamp.spice
 .include ../ip/trimref.spice
 .include ../ip/trimdac.spice
+.include ../ip/dac_unit.spice
 
 * SUPPLIES AND REFERENCES
 vsup vdd 0 {vdd}
@@ -34,7 +35,7 @@ xbdecb vdd vss vss vdd vdd decb sky130_fd_sc_hd__buf_1
 * core itself runs from its extracted netlist.
 xamp vdd vss vref out out ibias dec decb d1 d2 opamp
 xref vdd vss vref ibias vbp trimref
-xdac vdd vss code0 code1 code2 code3 code4 code5 code6 dec d1 d2 vbp trimdac
+xdac vdd vss code0 code1 code2 code3 code4 code5 code6 dec d1 d2 vbp ibias trimdac
 cload out 0 1p
 
 .control
@@ -62,7 +63,7 @@ foreach level 0 64 127
       let ref_code = drn_margin
     end
   end
-  foreach device xref.xma xref.xmb xref.xdiode
+  foreach device xref.xma xref.xmb xref.xdiode_0.xb
     set pmos = @m.{$device}.msky130_fd_pr__pfet_01v8_lvt
     let margin = 1000*(abs({$pmos}[vds]) - abs({$pmos}[vdsat]))
     let gm_ua = 1e6*{$pmos}[gm]
@@ -80,16 +81,35 @@ foreach level 0 64 127
   end
 
   * TRIM DAC
-  * unit sources, fixed and half-step units; the steering switches run in triode and are listed only
+  * One unit of each bit, the fixed and half units. Only the drain-side device xb of a stack is
+  * judged, because xa works as the upper part of one long channel and sits below its Vdsat.
   let dac_code = 1000
-  foreach device xdac.xsrc0 xdac.xsrc1 xdac.xsrc2 xdac.xsrc3 xdac.xsrc4 xdac.xsrc5 xdac.xsrc6 xdac.xsrcfix xdac.xsrchalf
+  foreach device xdac.xsrc0_0.xb xdac.xsrc1_0.xb xdac.xsrc2_0.xb xdac.xsrc3_0.xb xdac.xsrc4_0.xb xdac.xsrc5_0.xb xdac.xsrc6_0.xb xdac.xsrcfix.xb xdac.xsrchalf.xb
     set pmos = @m.{$device}.msky130_fd_pr__pfet_01v8_lvt
     let margin = 1000*(abs({$pmos}[vds]) - abs({$pmos}[vdsat]))
-    let gm_ua = 1e6*{$pmos}[gm]
-    let id_ua = 1e6*abs({$pmos}[id])
+    let id_na = 1e9*abs({$pmos}[id])
     let vds_v = abs({$pmos}[vds])
     let vdsat_v = abs({$pmos}[vdsat])
-    echo margin $device $&margin mV id $&id_ua uA gm $&gm_ua uA/V vds $&vds_v V vdsat $&vdsat_v V
+    echo margin $device $&margin mV id $&id_na nA vds $&vds_v V vdsat $&vdsat_v V
+    if margin < dac_code
+      let dac_code = margin
+    end
+  end
+  * cascodes and the bias sink
+  foreach device xdac.xcas0 xdac.xcas1 xdac.xcas2 xdac.xcas3 xdac.xcas4 xdac.xcas5 xdac.xcas6 xdac.xcasfix xdac.xcashalf
+    set pmos = @m.{$device}.msky130_fd_pr__pfet_01v8_lvt
+    let margin = 1000*(abs({$pmos}[vds]) - abs({$pmos}[vdsat]))
+    let vds_v = abs({$pmos}[vds])
+    echo margin $device $&margin mV vds $&vds_v V
+    if margin < dac_code
+      let dac_code = margin
+    end
+  end
+  foreach device xdac.xsinkd.msky130_fd_pr__nfet_01v8_lvt xdac.xsinks.msky130_fd_pr__nfet_01v8
+    set nmos = @m.{$device}
+    let margin = 1000*(abs({$nmos}[vds]) - abs({$nmos}[vdsat]))
+    let id_ua = 1e6*abs({$nmos}[id])
+    echo margin $device $&margin mV id $&id_ua uA
     if margin < dac_code
       let dac_code = margin
     end
@@ -116,6 +136,24 @@ foreach level 0 64 127
     let mb_vdsat_v = abs(@m.xref.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     print ma_gm_ua_per_v ma_gds_ua_per_v ma_vds_v ma_vdsat_v
     print mb_gm_ua_per_v mb_gds_ua_per_v mb_vds_v mb_vdsat_v
+
+    * BIT 6 UNIT AT CODE 64
+    * The stack's gm is xb's gm and body gm folded through xa's conductance.
+    let gm_a = @m.xdac.xsrc6_0.xa.msky130_fd_pr__pfet_01v8_lvt[gm]
+    let gds_a = @m.xdac.xsrc6_0.xa.msky130_fd_pr__pfet_01v8_lvt[gds]
+    let gm_b = @m.xdac.xsrc6_0.xb.msky130_fd_pr__pfet_01v8_lvt[gm]
+    let gmbs_b = @m.xdac.xsrc6_0.xb.msky130_fd_pr__pfet_01v8_lvt[gmbs]
+    let gds_b = @m.xdac.xsrc6_0.xb.msky130_fd_pr__pfet_01v8_lvt[gds]
+    let unit_id_na = 1e9*abs(@m.xdac.xsrc6_0.xb.msky130_fd_pr__pfet_01v8_lvt[id])
+    let unit_gm_ua_per_v = 1e6*gm_b
+    let unit_gds_na_per_v = 1e9*gds_b
+    let unit_vds_v = abs(@m.xdac.xsrc6_0.xb.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let unit_vdsat_v = abs(@m.xdac.xsrc6_0.xb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let unit_upper_vds_mv = 1000*abs(@m.xdac.xsrc6_0.xa.msky130_fd_pr__pfet_01v8_lvt[vds])
+    let g_b = gm_b + gmbs_b + gds_b
+    let unit_gm_over_id = (gm_b*gds_a + g_b*gm_a)/(gds_a + g_b)/(1e-9*unit_id_na)
+    print unit_id_na unit_gm_ua_per_v unit_gds_na_per_v unit_vds_v unit_vdsat_v
+    print unit_upper_vds_mv unit_gm_over_id
   end
 end
 setplot const

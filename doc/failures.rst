@@ -300,8 +300,9 @@ Trim DAC
 The step is 2 Iu / gm1. The replica pair (two input units a side) turns the 40 mV slice into a current
 difference Idiff of about gm1 x slice / 2, and the diode of N = 158 DAC units takes it, so Iu = Idiff / N and
 the step is close to slice / N (0.253 mV), less the pair's compression at 40 mV. The trim bench gives
-0.246 mV at tt_1v80_27, 0.244 mV at ss_1v62_m40 and 0.250 mV at ff_1v98_105 (schematic, nominal).
-Margins below are |Vds| - |Vdsat| as printed by trim_op at codes 0, 64 and 127 (schematic, nominal).
+0.245 mV at tt_1v80_27, 0.243 mV at ss_1v62_m40 and 0.247 mV at ff_1v98_105 (schematic, nominal,
+stacked unit). Margins below are |Vds| - |Vdsat| as printed by trim_op at codes 0, 64 and 127
+(schematic, nominal).
 
 - **Trim step and range over mismatch** (rows trim_step_mismatch and trim_range_mismatch, ten samples
   at each corner). Three attempts are recorded:
@@ -319,8 +320,8 @@ Margins below are |Vds| - |Vdsat| as printed by trim_op at codes 0, 64 and 127 (
   within half a step.
 - **Binary bits drawn as one device with nf fingers carried 20 % too much current.**
   The kit model's threshold correction uses the device's total width, so a 64-finger device is not
-  64 unit devices. Each bit is now the unit device with mult and m, which keeps the unit geometry and
-  scales the mismatch draw.
+  64 unit devices. Each bit then became the unit device with mult and m, which keeps the unit geometry
+  and scales the mismatch draw. Since the stacked unit, every unit is its own instance.
 - **Largest step 0.36 mV at ff_1v98_105** with 50 DAC units in the reference diode.
   The diode now has 56 units, giving 0.25 mV at tt and 0.28 mV at ff.
 - **Mirror at its knee at ff_1v98_105** (trim_op, schematic). xma (4/3 um) had Vsd 0.349 V against Vdsat
@@ -353,7 +354,180 @@ Margins below are |Vds| - |Vdsat| as printed by trim_op at codes 0, 64 and 127 (
   pfet_01v8_lvt model has. In strong inversion the unit's current sigma then goes as 1 / (L sqrt(Iu)) and
   does not depend on W, so no unit size in this structure reaches the 1.4 % that a 3-sigma step of
   0.4 mV needs. Reaching it takes about 45 um of effective length (two or three units in series), a
-  larger gm1 in the op-amp, or a segmented bit 6. The 100-seed record keeps the miss.
+  larger gm1 in the op-amp, or a segmented bit 6. We took the stack:
+
+  4. Two 1/20 um units in series (dac_unit), for every DAC unit and every unit of the reference
+     diode: RESULT4. The analysis and the runs are under Stacked unit below.
+
+Stacked unit
+~~~~~~~~~~~~
+
+Every DAC unit (the 127 bit units, xsrcfix and xsrchalf) and each of the 158 units of the reference
+diode is one dac_unit: two 1/20 um pfet_01v8_lvt in series with their gates tied, xa from vdd to the
+middle node and xb from there to the drain. The pair acts as one device 40 um long. xa has nearly the
+whole Vsg across its gate but only a small Vsd, so it runs in triode, and xb holds the saturation.
+scripts/unit_arrays.py types out the repeated instances, because m= on a subcircuit of the project can
+be dropped by ngspice and copies made with m share one mismatch draw.
+
+Hand analysis
+^^^^^^^^^^^^^
+
+We worked the stack out from the single unit's figures before running it.
+
+- Iu stays where the step puts it (26.6 nA at ss_1v62_m40, 20.7 nA at ff_1v98_105), so doubling L
+  doubles the inversion coefficient. The single unit's gm/Id (12.8 at ss, 9.5 at ff) puts it near
+  IC = 6 at ss and 3.7 at ff in the EKV interpolation, and at twice those gm/Id falls to about 9.6 at
+  ss and 7.2 at ff. The square law alone would give 9.1 and 6.7.
+- Two 20 um2 gates average two threshold draws, so the stack's threshold sigma is
+  10.89 mV / sqrt(40) = 1.72 mV.
+- The unit's current sigma is gm/Id times that, 1.65 % at ss and 1.24 % at ff (3.1 % and 2.3 % for the
+  single unit).
+- The carry's sigma is sqrt(127) unit sigmas, 18.6 % of a step at ss and 14.0 % at ff. On the nominal
+  steps of 0.244 mV and 0.250 mV, the carry at 3 sigma comes to 0.380 mV at ss and 0.355 mV at ff.
+  The largest of the 127 steps sits somewhat above the carry alone, so we expected ss to land close
+  to the limit and kept a third device in series as the next attempt.
+- A unit's drain sits one switch drop (about 10 mV for bit 6) above d1 or d2. The least room is at
+  ff_1v98_105 with the unit on d1, 1.98 V - 1.42 V = 0.56 V. In square law the stack gives xb an
+  overdrive of Vov / sqrt(2), the single unit's own, and leaves 0.29 Vov across xa, about 70 mV at ff.
+  With xb's Vdsat near the single unit's 0.17 V the stack needs about 0.24 V, which leaves some 0.3 V.
+- The diode's Vsg rises by the extra overdrive, 0.41 times the single unit's Vdsat, or 50 to 70 mV.
+  That voltage is xma's Vsd, so the mirror gains margin, and the replica pair's drain at vbp loses
+  the same.
+
+Operating point
+^^^^^^^^^^^^^^^
+
+trim_op (schematic, nominal) prints these for the bit 6 unit xsrc6_0 at code 64. The stack's gm/Id
+folds xb's gm and body gm through xa's conductance, and the unit sigma is that gm/Id times 1.72 mV.
+The margins are the worst over codes 0, 64 and 127.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ff_1v98_105
+   * - Unit current (nA)
+     - 23.32
+     - 26.38
+     - 20.36
+   * - xb gm (uA/V), gds (nA/V)
+     - 0.257, 0.367
+     - 0.343, 0.437
+     - 0.199, 0.431
+   * - xb Vsd, Vdsat (V)
+     - 0.664, 0.144
+     - 0.767, 0.120
+     - 0.487, 0.167
+   * - xa Vsd (mV)
+     - 60.3
+     - 51.4
+     - 68.5
+   * - Stack gm/Id (1/V)
+     - 8.44
+     - 9.92
+     - 7.48
+   * - Unit sigma (%)
+     - 1.45
+     - 1.71
+     - 1.29
+   * - DAC bias diode Vsg (V), single unit before
+     - 0.647, 0.572
+     - 0.844, 0.780
+     - 0.429, 0.344
+   * - xma margin (mV), single unit before
+     - 478, 403
+     - 717, 653
+     - 212, 128
+   * - trimdac_margin_mv (xb of one unit a bit, fixed and half units)
+     - 520
+     - 648
+     - 320
+   * - trimref_margin_mv (replica self-cascodes, mirror, one diode unit's xb)
+     - 42.7
+     - 46.2
+     - 31.8
+
+The stack's gm/Id came out 3 to 4 % above the estimate, and xa's drop and xb's margins follow the
+analysis. The diode's Vsg rose by 64 to 85 mV, a little more than estimated. The replica pair's drain
+margin at ss_1v62_m40 fell from 434 mV to 371 mV with the lower vbp. The tightest trimref figures are
+still the source devices of the replica self-cascodes, which the stack does not touch.
+
+Trim over mismatch
+^^^^^^^^^^^^^^^^^^
+
+All runs are on the schematic. The ten-sample rows come from
+``signoff sim signoff/ermtrimtia.toml trim --corner tt_1v80_27,ss_1v62_m40,ff_1v98_105 --schematic --samples 10 -j 2``.
+The carry step is range_low_mv - range_high_mv of each sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trim_step (mV)
+     - trim_range (mV)
+     - Largest step over 10 samples (mV)
+     - Smallest range over 10 samples (mV)
+     - Carry step mean, sigma (mV)
+   * - tt_1v80_27
+     - 0.245
+     - 15.24
+     - 0.291
+     - 14.70
+     - 0.260, 0.031
+   * - ss_1v62_m40
+     - 0.243
+     - 15.07
+     - 0.293
+     - 14.62
+     - 0.255, 0.038
+   * - ff_1v98_105
+     - 0.247
+     - 15.40
+     - 0.289
+     - 14.82
+     - 0.268, 0.027
+
+All four rows (trim_step, trim_range, trim_step_mismatch, trim_range_mismatch) are met at the three
+corners. The largest step over mismatch fell from 0.386 mV to 0.293 mV.
+
+SEEDRECORD
+
+Cost
+^^^^
+
+The stack doubles the gate area of the DAC array and of the diode, and the ten multiplied devices
+of the single units become 574 devices in the core. Every DC point of the trim bench's code sweep
+falls back on gmin stepping, before and after the change (450 to 530 Newton iterations a point in a
+copy of the ss run deck cut to 17 codes, read with ngspice's rusage), so the bench's time grows with
+the device count.
+One trim run at ss_1v62_m40 takes about 195 s on one thread against 20 s for the same deck with the
+single units, and one channel run at tt_1v80_27 takes 139 s.
+
+
+Cascoded bit sources
+~~~~~~~~~~~~~~~~~~~~
+
+- **Cascode bias for the bit sources** (cas_op scratch bench, then trim_op, schematic, code 127 with
+  every bit on d1, 13 corners: the three locked ones and the ten crossings). The unit stack and its
+  cascode share vdd - V(d1), which is only 0.51 V at fs_1v62_105. The stack needs about 0.19 V and
+  the cascode, in weak inversion, about 0.1 V. vcas comes from xbias, a pfet_01v8_lvt diode of
+  0.42 um width on 1 uA, whose overdrive above the cascodes' threshold sets the stack's Vsd.
+  Four attempts are recorded:
+
+  1. xbias at L = 1 um, cascodes one finger each: bit 6's stack margin 3.9 mV at fs_1v98_m40. The
+     8 um single-finger cascode of bit 6 sat 60 mV higher in Vsg than the 1 um cascode of bit 3 at
+     the same current density, through the model's width dependence of the threshold.
+  2. Cascodes of bits 4 to 6 in 1 um fingers, xbias at L = 1.4 um: bits 3 to 6 now agree, but
+     bit 6's cascode margin was 5.7 mV at fs_1v62_105.
+  3. xbias at L = 1.1 um, with bits 0 and 1 on longer cascodes (L = 1.7 and 0.85 um) for the same
+     current density: their thresholds rose, and bit 0's stack margin fell to 12 mV at fs_1v98_m40.
+  4. xbias at L = 1 um, bits 0 and 1 at 0.42/0.7 and 0.42/0.5 um: worst cascode margin 50 mV
+     (bit 3, fs_1v62_105) and worst stack margin 52 mV (bit 6, fs_1v98_m40). This is kept.
+
+  trim_op now judges the cascodes and the bias sink with the units, and trimdac_margin_mv is 55.4 mV
+  at ff_1v98_105 (schematic, nominal, worst over codes 0, 64 and 127). The bias adds 1 uA of supply.
 
 Latch and switches
 ------------------
@@ -393,6 +567,14 @@ Benches
 - **The SR latch's start state could not be set with .ic and a parameter**, because ngspice's
   parameter substitution breaks the .ic line. The channel bench drives a short current pulse into
   the latch instead.
+- **The trim bench slowed tenfold with the stacked unit** (about 195 s a run at ss_1v62_m40 against
+  20 s). Every point of its code sweep ends in gmin stepping. With KLU and noopiter the figures agree
+  to eight digits (an operating point a code, ss_1v62_m40) and a run takes 110 to 125 s. KLU alone
+  stops the channel's transient at its operating point (timestep too small), so the options stay on
+  the trim bench.
+- **Small figures read as missing** (tia_dc.inl_mv). The deviation from the best-fit line is
+  honestly near 1 uV at tt and ss, and signoff took such a value as "not measured" at some corners.
+  The bench now declares it as_printed.
 
 Layout
 ------
@@ -411,7 +593,22 @@ These figures come from the extracted core (`signoff extract` and the core's sig
   gave 305 fF on d1, 412 fF on d2 and 298 fF on OUT. The spines now stand left of the rows, with d1,
   d2 and OUT nearest, which gives 65 fF, 137 fF and 239 fF. Of OUT's share, 95 fF is the
   extraction's own coupling from the MIM's bottom plate to its top plate.
-- **opamp_ac gives no figure on the extracted core.** Its loop of self-cascode saturation margins
-  reads @m device parameters, which the extracted netlist does not have, and every such line is an
-  ngspice error. This is still open. A copy of the bench without that loop gives 74.6 dB at
-  tt_1v80_27, 78.2 dB at ss_1v62_m40 and 59.0 dB at ff_1v98_105 on the extracted core.
+- **opamp_ac gave no figure on the extracted core.** Its loop of self-cascode saturation margins
+  read @m device parameters, which the extracted netlist does not have. The margins moved to
+  opamp_op, which places the op-amp, trim reference and DAC as blocks and so stays on the schematic,
+  and opamp_ac keeps the gain alone.
+- **Loop margin lost on the DAC's bit nets** (tia_loop, extracted core, ff_1v98_105). With every bit
+  spread over the whole array, the bit nets ran through almost every channel of the DAC rows and the
+  extraction gave 933 fF on s6, 937 fF on s5 and 580 fF on s4, of which 388 fF coupled s5 to s6.
+  The steering switches are in triode, so each bit net hangs on d1 or d2 through some kOhm, and at
+  code 64 s6 sits on d1 while s0 to s5 sit on d2. The loop margin fell from 64.6 deg (schematic) to
+  41.7 deg at 15 uA. Removing the capacitance of the bit nets alone from the extracted netlist gave
+  it back, and 0.3 pF added to d1 or d2 on the schematic costs about 3 deg.
+
+  1. Bits grouped by rows, each still point-symmetric about the array's centre, with the tracks of
+     the DAC channels at 1.2 um pitch. s6 fell to 410 fF and the s-to-s coupling to 42 fF, but the
+     nets on d2 still added up to about 0.9 pF, and the margin was 53.5 deg.
+  2. A cascode per bit source (pfet_01v8_lvt, L = 0.5 um, width in proportion to the bit current)
+     between the bit net and its switch pair, biased from vcas. The bit net's capacitance now sits
+     on the cascode's source, where it no longer loads d1 or d2, and the loop margin is 62.0 deg on
+     the extracted core (65.2 deg on the schematic).

@@ -29,18 +29,23 @@ SIZES = {
     "xrbot": dict(w=0.35, l=521),
     "xrepa": 2,                              # units a side
     "xreptail": 2,
-    "xmirror": dict(w=4, l=3, nf=1),         # xmb, xma
-    "xdiode": dict(w=1, l=20, m=158),
+    "xmirror": dict(w=16, l=4, nf=2),        # xmb, xma
+    "xdiode": dict(w=1, l=20, m=158),        # units of the DAC's kind
     # trimdac
-    "xsrc": dict(w=1, l=20),                 # bit k is 2^k units, xsrcfix and xsrchalf one each
+    "xsrc": dict(w=1, l=20),                 # each unit two in series; bit k is 2^k units, fixed and half one each
     "xon": [dict(w=0.5, l=0.35)] * 4 + [dict(w=1, l=0.35)] * 2 + [dict(w=2, l=0.35)],
     "xhalfon": dict(w=0.5, l=0.35),          # xhalfon, xhalfoff
+    "xcas": [dict(w=0.42, l=0.7, nf=1), dict(w=0.42, l=0.5, nf=1), dict(w=0.5, l=0.5, nf=1), dict(w=1, l=0.5, nf=1),
+             dict(w=2, l=0.5, nf=2), dict(w=4, l=0.5, nf=4), dict(w=8, l=0.5, nf=8)],
+    "xcasfix": dict(w=0.42, l=0.7),          # xcasfix, xcashalf
+    "xbias": dict(w=0.42, l=1),
+    "xsinkd": dict(w=8, l=1, nf=2),
+    "xsinks": dict(w=6.4, l=2, nf=2),
     "xinvn": dict(w=0.42, l=0.15),
     "xinvp": dict(w=0.84, l=0.15),
 }
 BITS = len(SIZES["xon"])
-DAC_PAIRS_PER_ROW = 8                        # array width in two-unit cells, dummies included
-DAC_ROW_PITCH = 9.0                          # about the drawn pitch, for spreading the bits
+DAC_PAIRS_PER_ROW = 6                        # array width in two-unit cells, the end dummies counted as one each
 RESISTOR_SEGMENT = 25.0                      # longest poly.res segment
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "ibias", "vref", "dec", "decb"] + [f"code{k}" for k in range(BITS)]
@@ -71,6 +76,7 @@ WELL = 0.2
 STUB = 0.26                                  # met1 that takes a via1
 TRACK = 0.26
 TRACK_PITCH = 0.42
+DAC_TRACK_PITCH = 1.2
 VIA_END = 0.16                               # via1 half width and its 0.085 end enclosure
 DEVICE_GAP = 1.0
 SPINE_PITCH = 0.6
@@ -167,6 +173,8 @@ class Mos:
         cuts = max(1, int((span - CONTACT) / 0.36 + 1e-6) + 1)
         cut_bottom = snap(bottom + (span - ((cuts - 1) * 0.36 + CONTACT)) / 2)
         for centre, net in zip(self.centres, self.columns):
+            if net is None:
+                continue
             cx = x + centre
             for i in range(count):
                 out.box("licon", cx - 0.085, bottom + i * 0.34, cx + 0.085, bottom + i * 0.34 + CONTACT)
@@ -320,6 +328,9 @@ def switch_row():
     inv = SIZES["xinvn"]
     devices = [Mos("nfet", inv["w"], inv["l"], ["vss", f"xdac.codeb{k}"], f"code{k}") for k in range(BITS)]
     devices.append(Mos("nfet", inv["w"], inv["l"], ["vss", "xdac.decb"], "dec"))
+    sink, source = SIZES["xsinkd"], SIZES["xsinks"]
+    devices.append(Mos("nfet_lvt", sink["w"] / sink["nf"], sink["l"], fingers("xdac.vcas", "xdac.sinkm", sink["nf"]), "ibias"))
+    devices.append(Mos("nfet", source["w"] / source["nf"], source["l"], fingers("vss", "xdac.sinkm", source["nf"]), "ibias"))
     ccn = SIZES["xccn"]
     devices.append(Mos("nfet_lvt", ccn["w"], ccn["l"], ["xamp.cs", "d2"], "decb"))
     return devices
@@ -356,78 +367,89 @@ def load_row():
 
 def steering_row():
     devices = []
-    for k, size in enumerate(SIZES["xon"]):
-        devices.append(Mos("pfet_lvt", size["w"], size["l"], ["d1", f"xdac.s{k}"], f"xdac.codeb{k}"))
-        devices.append(Mos("pfet_lvt", size["w"], size["l"], [f"xdac.s{k}", "d2"], f"code{k}"))
-    half = SIZES["xhalfon"]
-    devices.append(Mos("pfet_lvt", half["w"], half["l"], ["d2", "xdac.shalf"], "xdac.decb"))
-    devices.append(Mos("pfet_lvt", half["w"], half["l"], ["xdac.shalf", "vss"], "dec"))
+    for k, (size, cascode) in enumerate(zip(SIZES["xon"], SIZES["xcas"])):
+        finger = cascode["w"] / cascode["nf"]
+        devices.append(Mos("pfet_lvt", finger, cascode["l"], fingers(f"xdac.s{k}", f"xdac.t{k}", cascode["nf"]), "xdac.vcas"))
+        devices.append(Mos("pfet_lvt", size["w"], size["l"], ["d1", f"xdac.t{k}"], f"xdac.codeb{k}"))
+        devices.append(Mos("pfet_lvt", size["w"], size["l"], [f"xdac.t{k}", "d2"], f"code{k}"))
+    single, half = SIZES["xcasfix"], SIZES["xhalfon"]
+    devices.append(Mos("pfet_lvt", single["w"], single["l"], ["xdac.sfix", "d2"], "xdac.vcas"))
+    devices.append(Mos("pfet_lvt", single["w"], single["l"], ["xdac.shalf", "xdac.thalf"], "xdac.vcas"))
+    devices.append(Mos("pfet_lvt", half["w"], half["l"], ["d2", "xdac.thalf"], "xdac.decb"))
+    devices.append(Mos("pfet_lvt", half["w"], half["l"], ["xdac.thalf", "vss"], "dec"))
+    bias = SIZES["xbias"]
+    devices.append(Mos("pfet_lvt", bias["w"], bias["l"], ["vdd", "xdac.vcas"], "xdac.vcas"))
     inv = SIZES["xinvp"]
     devices += [Mos("pfet", inv["w"], inv["l"], ["vdd", f"xdac.codeb{k}"], f"code{k}") for k in range(BITS)]
     devices.append(Mos("pfet", inv["w"], inv["l"], ["vdd", "xdac.decb"], "dec"))
     return devices
 
 
-def dac_rows():
-    """Unit sources and the reference diode in one array of two-unit cells with a ring of dummy cells.
+def stack(columns, gates):
+    """Units of two series devices; a None column is the bare diffusion between them."""
+    unit = SIZES["xsrc"]
+    return Mos("pfet_lvt", unit["w"], unit["l"], columns, gates)
 
-    Slots are taken in point-symmetric pairs from the centre outwards, and each pair goes to the
-    group furthest behind its share, so every bit is spread over the whole array.
+
+def dac_rows():
+    """Unit sources and the reference diode in one array of two-unit cells, dummies at the edges.
+
+    Slots are taken in point-symmetric pairs, rows nearest the centre first, and the nets are
+    filled in one after another, so that each bit's centroid is the array's and its units share
+    as few rows as they can. Short bit nets keep the wiring capacitance off d1 and d2.
     """
     unit, diode = SIZES["xsrc"], SIZES["xdiode"]
-    assert (unit["w"], unit["l"]) == (diode["w"], diode["l"]), "the diode must be the DAC's unit"
-    groups = {f"xdac.s{k}": 2 ** k for k in range(BITS)}
-    groups["vbp"] = diode["m"]
-    singles = ["xdac.s0", "d2", "xdac.shalf"]
-    groups["xdac.s0"] -= 1
-    total = sum(groups.values()) + len(singles)
+    assert unit == {k: diode[k] for k in unit}, "the diode must be the DAC's unit"
+    order = ["xdac.s0", "xdac.sfix", "xdac.shalf", None] + [f"xdac.s{k}" for k in range(1, BITS)] + ["vbp"]
+    counts = {f"xdac.s{k}": 2 ** k for k in range(1, BITS)}
+    counts["vbp"] = diode["m"]
     pairs = DAC_PAIRS_PER_ROW
-    rows = 2 + math.ceil((total + 1) / (2 * (pairs - 2)))
-    slots = [(row, 2 * cell + side) for row in range(1, rows - 1) for cell in range(1, pairs - 1) for side in (0, 1)]
-    column_pitch = (Mos("pfet_lvt", unit["w"], unit["l"], ["vdd"] * 3, "vbp").width + DEVICE_GAP) / 2
-    centre_row, centre_column = (rows - 1) / 2, (2 * pairs - 1) / 2
-    slots.sort(key=lambda s: ((s[0] - centre_row) * DAC_ROW_PITCH) ** 2 + ((s[1] - centre_column) * column_pitch) ** 2)
+    slots_per_row = 2 * (pairs - 2)
+    total = 4 + sum(counts.values())
+    active = math.ceil(total / slots_per_row)
+    active += active % 2
+    rows = active + 2
+    centre = (rows - 1) / 2
+    slots = [(row, column) for row in range(1, rows - 1) for column in range(slots_per_row)]
+    slots.sort(key=lambda s: (abs(s[0] - centre), s[0] > centre, abs(s[1] - (slots_per_row - 1) / 2), s[1]))
     symmetric, seen = [], set()
     for slot in slots:
         if slot in seen:
             continue
-        mirror = (rows - 1 - slot[0], 2 * pairs - 1 - slot[1])
+        mirror = (rows - 1 - slot[0], slots_per_row - 1 - slot[1])
         seen.update((slot, mirror))
         symmetric.append((slot, mirror))
-    drains = {}
-    singles.append(None)
-    for slot_pair, nets in zip(symmetric[:2], (singles[:2], singles[2:])):
-        for slot, net in zip(slot_pair, nets):
-            drains[slot] = net
-    share = {net: count // 2 for net, count in groups.items()}
-    taken = {net: 0 for net in share}
-    remaining = symmetric[2:]
-    whole = sum(share.values())
-    for step, slot_pair in enumerate(remaining[:whole]):
-        net = max(share, key=lambda n: (share[n] * (step + 1) / whole - taken[n], share[n]))
-        taken[net] += 1
-        for slot in slot_pair:
-            drains[slot] = net
-    assert taken == share, (taken, share)
+    drains, queue = {}, iter(symmetric)
+    for first, second in zip(order[:4:2], order[1:4:2]):
+        a, b = next(queue)
+        drains[a], drains[b] = first, second
+    for net in order[4:]:
+        for _ in range(counts[net] // 2):
+            a, b = next(queue)
+            drains[a] = drains[b] = net
     layout_rows = []
     for row in range(rows):
-        devices = []
-        for cell in range(pairs):
+        # dummies and spare halves take a contact in the middle, so netgen sees them shorted
+        edge = ["vdd", "vdd", "vdd"]
+        devices = [stack(edge, "vdd")]
+        for cell in range(pairs - 2):
             left, right = drains.get((row, 2 * cell)), drains.get((row, 2 * cell + 1))
-            if left is None and right is None and (row in (0, rows - 1) or cell in (0, pairs - 1)):
-                devices.append(Mos("pfet_lvt", unit["w"], unit["l"], ["vdd", "vdd", "vdd"], "vdd"))
+            if row in (0, rows - 1):
+                devices.append(stack(edge + ["vdd", "vdd"], "vdd"))
             else:
                 # A spare unit's gate goes to vdd. With its gate on vbp netgen keeps it as an extra device.
-                gates = ["vbp" if left else "vdd", "vbp" if right else "vdd"]
-                devices.append(Mos("pfet_lvt", unit["w"], unit["l"], [left or "vdd", "vdd", right or "vdd"], gates))
+                gates = ["vbp" if left else "vdd"] * 2 + ["vbp" if right else "vdd"] * 2
+                columns = [left or "vdd", None if left else "vdd", "vdd", None if right else "vdd", right or "vdd"]
+                devices.append(stack(columns, gates))
+        devices.append(stack(edge, "vdd"))
         layout_rows.append(("p", devices))
     return layout_rows
 
 
 # PLACEMENT AND WIRING
 class Row:
-    def __init__(self, kind, devices):
-        self.kind, self.devices = kind, devices
+    def __init__(self, kind, devices, pitch=TRACK_PITCH):
+        self.kind, self.devices, self.pitch = kind, devices, pitch
         self.supply = "vss" if kind == "n" else "vdd"
         self.xs, x = [], 0.0
         for device in devices:
@@ -463,12 +485,13 @@ def assign_tracks(pins, spines):
     return tracks, len(ends)
 
 
-def channel_height(count):
-    return 0.0 if count == 0 else count * TRACK_PITCH + 0.4
+def channel_height(count, pitch=TRACK_PITCH):
+    return 0.0 if count == 0 else count * pitch + 0.4
 
 
 def draw_core(out):
-    rows = [Row(kind, devices) for kind, devices in dac_rows()]
+    # The DAC's bit nets swing d1 and d2, so their tracks are spread out to cut their coupling.
+    rows = [Row(kind, devices, DAC_TRACK_PITCH) for kind, devices in dac_rows()]
     rows += [Row("p", steering_row()), Row("p", load_row()),
              Row("n", input_row()), Row("n", tail_row()), Row("n", sink_row()),
              Row("n", switch_row()), Row("n", resistor_row())]
@@ -496,14 +519,14 @@ def draw_core(out):
     for row in reversed(rows):
         down_tracks, down_count = assign_tracks([pin for pin in row.pins if pin.side == "down"], spines)
         up_tracks, up_count = assign_tracks([pin for pin in row.pins if pin.side == "up"], spines)
-        channel_top = y + channel_height(down_count)
+        channel_top = y + channel_height(down_count, row.pitch)
         base = snap(channel_top + 0.45 + TAP + TAP_GAP)
         up_bottom = snap(base + row.height + 0.5)
 
         def level(pin_side, index):
             if pin_side == "down":
-                return channel_top - 0.2 - TRACK_PITCH / 2 - index * TRACK_PITCH
-            return up_bottom + 0.2 + TRACK_PITCH / 2 + index * TRACK_PITCH
+                return channel_top - 0.2 - row.pitch / 2 - index * row.pitch
+            return up_bottom + 0.2 + row.pitch / 2 + index * row.pitch
 
         pins = []
         for device, px in zip(row.devices, row.xs):
@@ -543,7 +566,7 @@ def draw_core(out):
                     out.square("via", spines[net], ty, 0.15)
                     reach(net, ty)
         bands.append(base)
-        y = up_bottom + channel_height(up_count)
+        y = up_bottom + channel_height(up_count, row.pitch)
 
     if nwell:
         out.box("nwell", *nwell)

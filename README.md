@@ -74,14 +74,16 @@ Rows still missed, and parts not built yet, are listed in `signoff/pending` with
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit under `ip/`. The controller is SystemVerilog under `rtl/`.
+Each block is one SPICE subcircuit under `ip/`, written by hand except the unit arrays of trimdac and trimref,
+which `scripts/unit_arrays.py` types out. The controller is SystemVerilog under `rtl/`.
 
 | Block | File | Ports | Content |
 |---|---|---|---|
 | sc_nfet_in | ip/sc_nfet_in.spice | d g s b | one unit of the input pair's self-cascode |
 | sc_nfet_tail | ip/sc_nfet_tail.spice | d g s b | one 5 uA unit of the bias mirror's self-cascode |
 | opamp | ip/opamp.spice | vdd vss inp inn out ibias dec decb d1 d2 | Miller two-stage op-amp, IBIAS diode, Cc with Rz and its switch |
-| trimref | ip/trimref.spice | vdd vss vref ibias vbp | replica pair on a 27 mV slice of VREF, sets the DAC unit current |
+| dac_unit | ip/dac_unit.spice | d g vdd | one DAC or bias diode unit, two 1/20 um pfet_01v8_lvt in series |
+| trimref | ip/trimref.spice | vdd vss vref ibias vbp | replica pair on a 40 mV slice of VREF, sets the DAC unit current |
 | trimdac | ip/trimdac.spice | vdd vss code0..code6 dec d1 d2 vbp | 7-bit offset-binary PMOS steering DAC, fixed and half-step units |
 | core | ip/core.spice | vdd vss inp inn out ibias vref dec decb code0..code6 | opamp, trimref and trimdac |
 | feedback | ip/feedback.spice | out in vss | Rf (res_high_po, 40.0 kOhm at tt) with Cf (cap_mim_m3_1, 1.5 pF) |
