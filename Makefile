@@ -17,7 +17,7 @@ corners: cosim
 # CROSSING CORNERS
 # The nominal sample of each block's bench at points that no locked corner holds, on the schematic.
 # signoff sim exits non-zero on any miss, so the table's generator judges the run.
-CROSSING_BENCHES := opamp_ac,tia_loop,tia_ac,tia_dc,opamp_ug,trim,sc_device,channel
+CROSSING_BENCHES := opamp_ac,opamp_op,tia_loop,tia_ac,tia_dc,opamp_ug,trim,trim_op,sc_device,channel
 CROSSING_CORNERS := tt_1v62_105,tt_1v98_m40,ss_1v62_105,ss_1v98_m40,ff_1v62_105,ff_1v98_m40,sf_1v62_105,sf_1v98_m40,fs_1v62_105,fs_1v98_m40
 JOBS ?= 4
 CROSSING_RUN = $(SIGNOFF) sim crossings/crossings.toml $(subst $(comma),$(space),$(CROSSING_BENCHES)) \

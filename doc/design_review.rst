@@ -3,9 +3,15 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it. Their findings, and the
 cases found by a later reading of the plan, are listed below with the fix that the design carries and
-the run that covers each. Figures are from the schematic (no layout yet). "Sign-off run" means
-``signoff run signoff/ermtrimtia.toml`` of this revision; "review run" means ``make review``
-(``scripts/review_runs.sh``), whose cases the sign-off configuration does not hold.
+the run that covers each. The first three tables give the schematic runs of the revision that closed
+each case, before the core was drawn. The review of the first cut and the review of the DAC change
+give runs of this revision.
+
+"Sign-off run" means ``signoff run signoff/ermtrimtia.toml``, where every bench that includes the core
+runs on its extracted netlist. "Review run" means ``make review`` (``scripts/review_runs.sh``), whose
+cases the sign-off configuration does not hold. switch_sweep, latch_timing and sar_cosim run only in
+the review run, because no row of the sign-off configuration uses them. "Crossing run" means ``make
+crossings`` (schematic, the ten crossing corners, table in doc/crossings.rst).
 
 Findings of the first review
 ----------------------------
@@ -24,7 +30,7 @@ Findings of the first review
        self-cascode needs.
      - blocks gain, loop margin and the channel at ss
      - Mirror load and second stage are pfet_01v8_lvt; the load is 20/4 um.
-     - opamp_ac prints V(d1), V(d2), V(tail) and the margin of every SC device in circuit.
+     - opamp_op prints V(d1), V(d2), V(tail) and the margin of every SC device in circuit.
        Sign-off run at ss_1v62_m40: V(d1) 0.732 V, V(d2) 0.776 V (0.819 V at 15 uA), V(tail) 0.259 V; the smallest source-device margin of the 32 SC units is 47 mV and the smallest drain-device margin 101 mV, so every SC device is saturated. opamp_gain there is 78.3 dB.
    * - R2
      - With Cf = 1 pF the feedback network lags 23 to 28 deg at the crossover, and the loop margin falls
@@ -96,7 +102,7 @@ Concerns without a failing case
 - CPU time: one channel run takes about 37 s on one thread at tt_1v80_27. In the sign-off run the
   33 channel runs share 8 cores, where each slows to about 2 minutes, and the whole CI run took
   11.4 minutes.
-- The SC saturation margin is tightest at ff_1v98_105 for the tail units in circuit (opamp_ac), and
+- The SC saturation margin is tightest at ff_1v98_105 for the tail units in circuit (opamp_op), and
   slow-hot (ss at 105 C) is tighter still in a hand run of the units, where it stays positive. That
   crossing is not a locked corner.
 - The T switch's middle node is held at VREF. With it tied to VSS the leakage into INN at
