@@ -150,3 +150,99 @@ Found while building
      - failed offset_calibrated in one of thirty samples
      - The sink takes its gate through 100 kOhm of res_high_po.
      - offset_calibrated over 30 samples, sign-off run: worst 0.136 mV (ff_1v98_105, sample 2); untrimmed offsets up to 2.79 mV.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on the schematic at the locked corners and at crossing corners. The
+"before" figures are the review's own runs of that cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 22 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R11
+     - opamp_ac gave 59.2 dB at ff_1v98_105 and 67.0 dB at tt_1v80_105. At ff and 15 uA the drive
+       (40/1 at 35 uA) left d2 0.15 V above d1, so xload2 sat near its knee and gave 91 % of the
+       conductance at d2, and Rf took most of the conductance at OUT.
+     - fails opamp_gain at every hot corner
+     - Drive 40/2.5 um in 8 fingers on 14 sink units (70 uA), Cc 3.2 pF, Rz 8.5 um, from a hand
+       analysis of A1 and A2 (doc/failures.rst, op-amp section).
+     - opamp_ac on the extracted core, core sign-off run (``signoff run signoff/core.toml``):
+       77.0 dB (tt), 78.6 dB (ss), 72.6 dB (ff). Crossing run: the crossing table was not written, because its generator stopped on the mismatch rows, which have no value at the crossing corners.
+   * - R12
+     - tia_loop gave 56.1 deg at ff_1v98_105 and 15 uA, 54.75 deg with estimated parasitics.
+     - fails loop_phase_margin once drawn
+     - Cf 1.82 pF and the compensation above; on the drawn core, a cascode per DAC bit source keeps the
+       bit nets' wiring off d1 and d2 (see the review of the DAC change below).
+     - tia_loop, tia_ac and opamp_ug on the extracted core, ``signoff sim signoff/ermtrimtia.toml
+       tia_loop opamp_ug tia_ac --corner tt_1v80_27,ss_1v62_m40,ff_1v98_105``: loop margin 77.6 deg
+       (tt), 93.1 deg (ss), 62.0 deg (ff, 65.2 deg on the schematic); unity-gain margin 65.8, 58.3 and
+       67.5 deg; bandwidth 2.32, 1.82 and 3.06 MHz. Crossing run: the crossing table was not written, because its generator stopped on the mismatch rows, which have no value at the crossing corners.
+   * - R13
+     - The trim reference's mirror xma (4/3 um) had 4.3 mV of margin at ff_1v98_105, so the step grew
+       with temperature (range +7.9 % from -40 to 105 C at ff). No bench printed it.
+     - erodes trim_step_mismatch and the drift row
+     - Mirror at 16/4 um. The new trim_op bench prints the margin of every device of the reference
+       and the DAC that must be saturated (rows trimref_saturation_margin and
+       trimdac_saturation_margin), and opamp_op does the same for the op-amp.
+     - trim_op, schematic, three locked corners: xma margin 212 mV (ff), 717 mV (ss), 478 mV (tt);
+       trimref_margin_mv 31.8 mV at ff (the replica's source devices), trimdac_margin_mv 55.4 mV at
+       ff. Crossing run: the crossing table was not written, because its generator stopped on the mismatch rows, which have no value at the crossing corners.
+   * - R14
+     - trim_step_mismatch gave 0.386 mV against 0.4 mV over ten samples a corner, about 2.5 sigma.
+       The largest step sits at the 63 to 64 carry.
+     - a larger sample would fail trim_step
+     - Every DAC unit and every unit of the reference diode is two 1/20 um devices in series, which
+       halves the unit's current sigma at the same current (doc/failures.rst, stacked unit).
+     - ``make trim-seeds`` (schematic, 100 fixed seeds, record in doc/trim_mismatch.rst):
+       59 of 100 seeds completed at ss_1v62_m40 (largest step mean 0.273 mV, sigma 0.029 mV, 0.361 mV at 3 sigma); the run was stopped for lack of time and ff_1v98_105 was not run. Sign-off run, ten samples a corner: 0.284 mV (tt), 0.297 mV (ss), 0.279 mV (ff), CI run of commit 048a51d.
+   * - 5
+     - tia_dc.inl_mv is honestly near 0.001 mV, and signoff read it as "not measured" at some corners.
+     - a met row could read as missing
+     - The bench lists inl_mv in as_printed.
+     - CI run of commit 048a51d: 0.00098, 0.00051 and 0.0025 mV (tt, ss, ff), all judged.
+   * - 6
+     - benches/sc_device.sp carried its own .lib line and .param vdd, and the closing note of the
+       first cut said that switch_sweep, latch_timing and sar_cosim ran at every corner.
+     - benches not written alike; a wrong record
+     - sc_device takes its models and supply from the run like the other benches. The three benches run
+       in the review run only, as said at the top of this page.
+     - CI run of commit 048a51d: input SC margin 44.2, 44.4 and 45.2 mV, tail SC margin 49.2, 58.8 and 37.6 mV.
+
+Review of the DAC change
+------------------------
+
+The stacked unit and the cascoded bit sources changed the plan, so the change was reviewed by a
+reader who had no part in it and got the requirements, the plan and the change. The reader ran 25
+schematic runs in a copy of the project, with 0.25 or 0.4 pF added on every bit net in place of the
+wiring, and found one fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 22 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - D1
+     - The core grows from 392 to 691 MOS. One channel run at tt_1v80_27 took 148 s of CPU against
+       79 s, and one trim run about 204 s against 65 s (reviewer's runs on a loaded host).
+     - erodes the 30-minute aim of CI, no row fails
+     - The trim bench runs on KLU with straight gmin stepping (same figures to eight digits, about
+       110 to 125 s a run). Every point of its sweep still ends in gmin stepping, which stays open.
+     - CI run from a clean clone of commit 048a51d took 66.6 minutes on a host shared with other runs, over the 30-minute aim.
+
+What the reader checked and found holding: cascode margin 67.6 mV and unit margin 61 mV at
+fs_1v62_105 over codes 0, 64 and 127 at 0 and 15 uA; loop margin 65.1 deg at ff_1v98_105 with
+0.4 pF on every bit net, against 43.4 deg for the unbuffered DAC with the same load; unity-gain margin
+54.8 deg at fs_1v98_m40; calibration without a decision error at tt, ss, ff and fs with a 9 to 11 mV
+input offset; supply 106.0 uA at tt. Mismatch of the cascodes was assessed by hand only (margin about
+2.3 sigma at fs_1v62_105), and the extracted core was not part of that review.

@@ -357,7 +357,9 @@ stacked unit). Margins below are |Vds| - |Vdsat| as printed by trim_op at codes 
   larger gm1 in the op-amp, or a segmented bit 6. We took the stack:
 
   4. Two 1/20 um units in series (dac_unit), for every DAC unit and every unit of the reference
-     diode: RESULT4. The analysis and the runs are under Stacked unit below.
+     diode: largest step over ten samples 0.297 mV at ss_1v62_m40 in the CI run (0.386 mV before), and over 59 seeds
+     a mean of 0.273 mV with a sigma of 0.029 mV, so 0.361 mV at 3 sigma. The analysis and the runs are
+     under Stacked unit below.
 
 Stacked unit
 ~~~~~~~~~~~~
@@ -492,7 +494,12 @@ The carry step is range_low_mv - range_high_mv of each sample.
 All four rows (trim_step, trim_range, trim_step_mismatch, trim_range_mismatch) are met at the three
 corners. The largest step over mismatch fell from 0.386 mV to 0.293 mV.
 
-SEEDRECORD
+The seed record (doc/trim_mismatch.rst, ``make trim-seeds``, schematic, with the cascoded bit
+sources) gives at ss_1v62_m40 over seeds 10001 to 10059 a largest step of mean 0.273 mV, sigma
+0.029 mV and worst 0.383 mV (seed 10052), so 0.361 mV at 3 sigma, and a smallest range of mean
+14.81 mV, sigma 0.70 mV and worst 12.51 mV, so 12.71 mV at 3 sigma. Both hold. The run was stopped
+for lack of time before its 100 seeds at ss_1v62_m40 and before ff_1v98_105, where the hand analysis
+above expects the smaller carry sigma.
 
 Cost
 ^^^^
@@ -502,8 +509,9 @@ of the single units become 574 devices in the core. Every DC point of the trim b
 falls back on gmin stepping, before and after the change (450 to 530 Newton iterations a point in a
 copy of the ss run deck cut to 17 codes, read with ngspice's rusage), so the bench's time grows with
 the device count.
-One trim run at ss_1v62_m40 takes about 195 s on one thread against 20 s for the same deck with the
-single units, and one channel run at tt_1v80_27 takes 139 s.
+One trim run at ss_1v62_m40 took about 195 s on one thread against 20 s for the same deck with the
+single units, and one channel run at tt_1v80_27 takes 139 s. KLU brought the trim run to 110 to
+125 s (see Benches).
 
 
 Cascoded bit sources
@@ -528,6 +536,11 @@ Cascoded bit sources
 
   trim_op now judges the cascodes and the bias sink with the units, and trimdac_margin_mv is 55.4 mV
   at ff_1v98_105 (schematic, nominal, worst over codes 0, 64 and 127). The bias adds 1 uA of supply.
+
+- **Calibrated offset near its limit at ff_1v98_105** (CI run of commit 048a51d, whole channel on the
+  extracted core). The worst of ten samples is 0.597 mV against 0.6 mV, where the single-unit DAC
+  without cascodes gave 0.136 mV. The cause has not been traced; the settling of the bit nets and of
+  vcas in the decide phase is the first suspect. This stays open.
 
 Latch and switches
 ------------------

@@ -37,40 +37,47 @@ voltage over process and temperature.
 
 ## Results
 
-Every figure below is from the schematic (SPICE netlists with estimated wire loads, no layout yet), from
-the sign-off run `signoff run signoff/ermtrimtia.toml` of this revision, worst over the corners
-tt_1v80_27, ss_1v62_m40 and ff_1v98_105 and over ten fixed-seed mismatch samples where the row has them.
-No figure comes from an extracted layout or from the model yet.
+Figures below come from the CI run of commit 048a51d from a clean clone (`.ci/run`, which calls
+`make check`). They are the worst over the locked corners and over ten fixed-seed mismatch samples where
+the row has them. Every bench that includes the core ran on its extracted netlist (bandwidth, loop phase
+margin, op-amp gain, and the channel, trim and linearity benches). The operating-point benches
+(opamp_op, trim_op) and the SC device bench place the blocks on their own and ran on the schematic.
+No figure comes from the model yet.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
 |---|---|---|---|---|---|
-| Offset after calibration, worst of 10 samples (mV) | <= 0.6 | 0.113 | 0.109 | 0.136 | met |
-| Offset before calibration, worst of 10 samples (mV) | printed | 2.55 | 2.56 | 2.80 | stretch |
+| Offset after calibration, worst of 10 samples (mV) | <= 0.6 | 0.422 | 0.264 | 0.597 | met, with 3 uV to spare at ff |
+| Offset before calibration, worst of 10 samples (mV) | printed | 2.19 | 2.12 | 2.36 | stretch |
 | Calibration time after reset release (us) | <= 20 | 9.75 | 9.75 | 9.75 | met |
-| Supply current, dark, after calibration (uA) | <= 120 | 85.1 | | | met |
-| Transimpedance over 0 to 15 uA (kOhm) | 39.4 to 40.6 at tt, 32 to 48 | 40.00 | 43.77 | 36.07 | met |
-| Bandwidth with 2 pF (MHz) | >= 1 | 2.91 | 2.14 | 4.08 | met |
-| Loop phase margin, worst of 0 to 15 uA (deg) | >= 55 | 75.6 | 83.2 | 56.1 | met |
-| Op-amp gain loaded by the feedback network (dB) | >= 68 | 74.6 | 78.3 | 59.2 | missed at ff, pending |
-| Deviation from the best-fit line (mV) | <= 0.6 | 0.002 | 0.001 | 0.027 | met |
-| Unity-gain phase margin (deg) | >= 45 | 69.7 | 53.0 | 66.3 | met |
-| Input-referred noise, 1 kHz to 1 MHz, .noise estimate (nA) | <= 1.5 | 1.13 | | | stretch, met |
-| Trim range, smaller end (mV) | >= 12 | 15.4 | 15.2 | 16.4 | met |
-| Largest trim step (mV) | <= 0.4 | 0.248 | 0.245 | 0.263 | met |
-| Trim range over 10 mismatch samples (mV) | >= 12 | 13.7 | 13.4 | 14.9 | met |
-| Largest trim step over 10 mismatch samples (mV) | <= 0.4 | 0.375 | 0.386 | 0.380 | met |
+| Supply current, dark, after calibration (uA) | <= 120 | 106.0 | | | met |
+| Transimpedance over 0 to 15 uA (kOhm) | 39.4 to 40.6 at tt, 32 to 48 | 40.00 | 43.77 | 36.09 | met |
+| Bandwidth with 2 pF (MHz) | >= 1 | 2.32 | 1.82 | 3.06 | met |
+| Loop phase margin, worst of 0 to 15 uA (deg) | >= 55 | 77.6 | 93.1 | 62.0 | met |
+| Op-amp gain loaded by the feedback network (dB) | >= 68 | 77.0 | 78.6 | 72.6 | met |
+| Deviation from the best-fit line (mV) | <= 0.6 | 0.001 | 0.0005 | 0.0025 | met |
+| Unity-gain phase margin (deg) | >= 45 | 65.8 | 58.3 | 67.5 | met |
+| Input-referred noise, 1 kHz to 1 MHz, .noise estimate (nA) | <= 1.5 | 1.14 | | | stretch, met |
+| Trim range, smaller end (mV) | >= 12 | 14.61 | 14.42 | 14.81 | met |
+| Largest trim step (mV) | <= 0.4 | 0.235 | 0.235 | 0.238 | met |
+| Trim range over 10 mismatch samples (mV) | >= 12 | 13.85 | 13.65 | 14.05 | met |
+| Largest trim step over 10 mismatch samples (mV) | <= 0.4 | 0.284 | 0.297 | 0.279 | met |
+| Op-amp saturation margin, worst device (mV) | >= 0 | 42.9 | 48.4 | 32.0 | met |
+| Trim reference saturation margin (mV) | >= 0 | 42.7 | 46.2 | 31.8 | met |
+| Trim DAC saturation margin, units, cascodes and bias (mV) | >= 0 | 61.5 | 56.8 | 55.4 | met |
 | Input SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 44.2 | 44.4 | 45.2 | met |
-| Tail SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 49.2 | 58.7 | 37.6 | met |
-| Input SC rout / gm ratio against one nfet_01v8 | printed | 8.19 / 1.03 | 9.03 / 1.02 | 7.44 / 1.04 | stretch |
-| Tail SC rout ratio | printed | 10.9 | 14.5 | 7.50 | stretch |
+| Tail SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 49.2 | 58.8 | 37.6 | met |
 | Model agreement, drift, controller bench, reset test and flow | | | | | not built, pending |
 
-One channel run (reset, calibration and both plateaus, 26 us) takes about 37 s on one thread at
-tt_1v80_27. The whole CI run, from a clean clone, took 11.4 minutes on 8 cores. `doc/datasheet.rst` is written
-from the last run by `make datasheet`, and `doc/design_review.rst` keeps the review's cases with the runs
-that cover them.
+The core's own configuration (`signoff/core.toml`) passed in the same run: zero DRC errors (KLayout and
+Magic), an LVS match, the op-amp gain on the extracted core, and its layout fault caught. The whole CI
+run took 66.6 minutes on a host shared with other runs, over the 30-minute aim, because the stacked
+DAC units doubled the core's device count.
 
 Rows still missed, and parts not built yet, are listed in `signoff/pending` with their reasons.
+`doc/trim_mismatch.rst` holds the seed record of the trim step (59 of 100 seeds at ss_1v62_m40; the run
+was stopped for time), and `doc/design_review.rst` keeps the review's cases with the runs that cover
+them. The crossing-corner table was not written: its generator stopped on the mismatch rows, which have
+no value at the crossing corners.
 
 ## Blocks
 
@@ -83,33 +90,49 @@ which `scripts/unit_arrays.py` types out. The controller is SystemVerilog under 
 | sc_nfet_tail | ip/sc_nfet_tail.spice | d g s b | one 5 uA unit of the bias mirror's self-cascode |
 | opamp | ip/opamp.spice | vdd vss inp inn out ibias dec decb d1 d2 | Miller two-stage op-amp, IBIAS diode, Cc with Rz and its switch |
 | dac_unit | ip/dac_unit.spice | d g vdd | one DAC or bias diode unit, two 1/20 um pfet_01v8_lvt in series |
-| trimref | ip/trimref.spice | vdd vss vref ibias vbp | replica pair on a 40 mV slice of VREF, sets the DAC unit current |
-| trimdac | ip/trimdac.spice | vdd vss code0..code6 dec d1 d2 vbp | 7-bit offset-binary PMOS steering DAC, fixed and half-step units |
+| trimref | ip/trimref.spice | vdd vss vref ibias vbp | replica pair on a 40 mV slice of VREF, 16/4 um mirror and a diode of 158 units, sets the DAC unit current |
+| trimdac | ip/trimdac.spice | vdd vss code0..code6 dec d1 d2 vbp ibias | 7-bit offset-binary PMOS steering DAC of stacked units, a cascode per bit source and its bias, fixed and half-step units |
 | core | ip/core.spice | vdd vss inp inn out ibias vref dec decb code0..code6 | opamp, trimref and trimdac |
-| feedback | ip/feedback.spice | out in vss | Rf (res_high_po, 40.0 kOhm at tt) with Cf (cap_mim_m3_1, 1.5 pF) |
+| feedback | ip/feedback.spice | out in vss | Rf (res_high_po, 40.0 kOhm at tt) with Cf (cap_mim_m3_1, 1.82 pF) |
 | calsw | ip/calsw.spice | vdd vss in inn out vref vref_pd cal ug dec | S_in, S_pd, S_ref and the S_ug T switch, lvt transmission gates |
 | latch | ip/latch.spice | vdd vss inp inn clk q | StrongARM latch and NAND SR latch |
 | ermtrimtia | ip/ermtrimtia.spice | vdd vss in out vref ibias clk cmp code0..code6 ug dec cal strobe_en | the channel with the kit cells that drive the switches, DAC bits and strobe |
 | sarctl | ip/sarctl.spice | vdd vss clk rst_n cmp code0..code6 ug dec cal strobe_en done | simulation view of the controller: sar_cal through d_cosim, bridges and kit buffers |
 | sar_cal | rtl/sar_cal.sv | clk rst_n cmp code[6:0] ug dec cal strobe_en done | calibration controller |
 
-Two ports differ from the block table of "ermtrimtia architecture" (section Blocks and ports). trimdac has vss, for its local inverters and the half-step unit's idle
-path. calsw has vref_pd, the separate branch from the VREF pin that S_pd returns through.
+Three ports differ from the block table of "ermtrimtia architecture" (section Blocks and ports). trimdac
+has vss, for its local inverters and the half-step unit's idle path, and ibias, for its cascode bias.
+calsw has vref_pd, the separate branch from the VREF pin that S_pd returns through.
+
+## Layout
+
+The core (op-amp, trim reference and trim DAC) is drawn by `scripts/core_layout.py` with gdstk as
+`build/gds/core.gds`: rows of kit devices with their wiring in channels between the rows and vertical
+spines on the left. The input pair is a common-centroid array of its self-cascode units with the
+replica pair beside it, the load pair is interdigitated, and the DAC units and the reference diode
+share one array with a ring of dummies, each bit point-symmetric about the array's centre. The
+compensation capacitor is the MIM at the bottom left. The core is 2.38e5 um2 (core sign-off run).
+
+![Core layout](doc/core_layout.png)
 
 ## Running it
 
 The project needs these tools on PATH: `signoff` (the sign-off command, installed on the machine; only a
 last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means every failure is on the pending list),
-ngspice 45 with XSPICE and its vlnggen script, Verilator, make and g++, and the SKY130 PDK under
-`$PDK_ROOT`. Each command below builds what it needs on a fresh machine.
+ngspice 45 with XSPICE and its vlnggen script, Verilator, make and g++, Python 3 with gdstk 1.0.3
+(the layout script) and KLayout's Python module (the rendering), and the SKY130 PDK under `$PDK_ROOT`. Each command below builds what it needs on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make typ` | builds the controller's co-simulation library, then runs the channel at tt_1v80_27 |
-| `make check` | the test command: builds, runs `signoff run` on `signoff/ermtrimtia.toml`, prints `signoff/pending` |
+| `make check` | the test command: builds the co-simulation library and the core layout, prints `signoff/pending`, then runs `signoff run` on every configuration in `signoff/` (the channel and the core) |
 | `make corners` | the whole sign-off configuration, every corner and mismatch sample |
 | `make gmid` | gm/ID tables of the four devices at the three corners into `build/gmid`, summary in `doc/gmid.rst` |
 | `make review` | the design review's extra runs (`scripts/review_runs.sh`) |
 | `make datasheet` | writes `doc/datasheet.rst` from the last sign-off run's values |
+| `make layout` | draws the core and runs `signoff run` on `signoff/core.toml` (DRC, LVS, extraction, gain on the extracted core, layout fault) |
+| `make layout-png` | renders `doc/core_layout.png` with KLayout |
+| `make crossings` | the block benches at the ten crossing corners on the schematic, table in `doc/crossings.rst` |
+| `make trim-seeds` | the trim bench with 100 fixed seeds at ss_1v62_m40 and ff_1v98_105, record in `doc/trim_mismatch.rst` |
 
 CI runs `.ci/run`, which installs what is missing and calls `make check`.
