@@ -174,7 +174,7 @@ The first cut was reviewed on the schematic at the locked corners and at crossin
      - Drive 40/2.5 um in 8 fingers on 14 sink units (70 uA), Cc 3.2 pF, Rz 8.5 um, from a hand
        analysis of A1 and A2 (doc/failures.rst, op-amp section).
      - opamp_ac on the extracted core, core sign-off run (``signoff run signoff/core.toml``):
-       77.0 dB (tt), 78.6 dB (ss), 72.6 dB (ff). Crossing run: the crossing table was not written, because its generator stopped on the mismatch rows, which have no value at the crossing corners.
+       77.0 dB (tt), 78.6 dB (ss), 72.6 dB (ff). Crossing run: worst 70.6 dB at fs_1v62_105 (schematic).
    * - R12
      - tia_loop gave 56.1 deg at ff_1v98_105 and 15 uA, 54.75 deg with estimated parasitics.
      - fails loop_phase_margin once drawn
@@ -183,7 +183,7 @@ The first cut was reviewed on the schematic at the locked corners and at crossin
      - tia_loop, tia_ac and opamp_ug on the extracted core, ``signoff sim signoff/ermtrimtia.toml
        tia_loop opamp_ug tia_ac --corner tt_1v80_27,ss_1v62_m40,ff_1v98_105``: loop margin 77.6 deg
        (tt), 93.1 deg (ss), 62.0 deg (ff, 65.2 deg on the schematic); unity-gain margin 65.8, 58.3 and
-       67.5 deg; bandwidth 2.32, 1.82 and 3.06 MHz. Crossing run: the crossing table was not written, because its generator stopped on the mismatch rows, which have no value at the crossing corners.
+       67.5 deg; bandwidth 2.32, 1.82 and 3.06 MHz. Crossing run: loop margin worst 66.5 deg at ff_1v62_105, unity-gain margin worst 53.7 deg at fs_1v98_m40, bandwidth worst 1.68 MHz at ss_1v62_105 (schematic).
    * - R13
      - The trim reference's mirror xma (4/3 um) had 4.3 mV of margin at ff_1v98_105, so the step grew
        with temperature (range +7.9 % from -40 to 105 C at ff). No bench printed it.
@@ -193,7 +193,7 @@ The first cut was reviewed on the schematic at the locked corners and at crossin
        trimdac_saturation_margin), and opamp_op does the same for the op-amp.
      - trim_op, schematic, three locked corners: xma margin 212 mV (ff), 717 mV (ss), 478 mV (tt);
        trimref_margin_mv 31.8 mV at ff (the replica's source devices), trimdac_margin_mv 55.4 mV at
-       ff. Crossing run: the crossing table was not written, because its generator stopped on the mismatch rows, which have no value at the crossing corners.
+       ff. Crossing run: trimref_margin_mv worst 20.8 mV at ss_1v62_105, trimdac_margin_mv worst 33.9 mV at fs_1v98_m40 (schematic).
    * - R14
      - trim_step_mismatch gave 0.386 mV against 0.4 mV over ten samples a corner, about 2.5 sigma.
        The largest step sits at the 63 to 64 carry.

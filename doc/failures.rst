@@ -585,6 +585,9 @@ Benches
   to eight digits (an operating point a code, ss_1v62_m40) and a run takes 110 to 125 s. KLU alone
   stops the channel's transient at its operating point (timestep too small), so the options stay on
   the trim bench.
+- **The crossing table was not written.** scripts/crossings.py asked for a value of every row whose
+  bench ran, including the rows over mismatch samples, which the crossing run (nominal sample only)
+  never has. It now leaves those rows out, and the table reads the existing run.
 - **Small figures read as missing** (tia_dc.inl_mv). The deviation from the best-fit line is
   honestly near 1 uV at tt and ss, and signoff took such a value as "not measured" at some corners.
   The bench now declares it as_printed.

@@ -54,7 +54,9 @@ def main():
 
     corners = load_corners(args.config)
     benches = args.benches.split(",")
-    rows = [row for row in load_rows(args.config) if row["figure"].split(".")[0] in benches]
+    # Rows over mismatch samples have no nominal value; the crossing run takes the nominal sample only.
+    rows = [row for row in load_rows(args.config)
+            if row["figure"].split(".")[0] in benches and not row.get("samples")]
     if not corners or not rows:
         sys.exit("crossings: no crossing corner or no row for these benches")
 

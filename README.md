@@ -76,8 +76,8 @@ DAC units doubled the core's device count.
 Rows still missed, and parts not built yet, are listed in `signoff/pending` with their reasons.
 `doc/trim_mismatch.rst` holds the seed record of the trim step (59 of 100 seeds at ss_1v62_m40; the run
 was stopped for time), and `doc/design_review.rst` keeps the review's cases with the runs that cover
-them. The crossing-corner table was not written: its generator stopped on the mismatch rows, which have
-no value at the crossing corners.
+them. `doc/crossings.rst` holds the crossing-corner run (schematic, ten corners): all 19 nominal rows are
+met there, the mismatch rows are not run at those corners.
 
 ## Blocks
 
