@@ -628,3 +628,6 @@ These figures come from the extracted core (`signoff extract` and the core's sig
      between the bit net and its switch pair, biased from vcas. The bit net's capacitance now sits
      on the cascode's source, where it no longer loads d1 or d2, and the loop margin is 62.0 deg on
      the extracted core (65.2 deg on the schematic).
+- **LVS mismatch on the trim mirror** (core sign-off run). After the mirror moved to 16/4 um in two
+  fingers, the layout's size table still drew 4/3 um, and netgen reported xma and xmb as W=16 L=4
+  against W=4 L=3. The table now follows the schematic, and LVS matches.
