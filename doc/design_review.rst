@@ -201,7 +201,7 @@ The first cut was reviewed on the schematic at the locked corners and at crossin
      - Every DAC unit and every unit of the reference diode is two 1/20 um devices in series, which
        halves the unit's current sigma at the same current (doc/failures.rst, stacked unit).
      - ``make trim-seeds`` (schematic, 100 fixed seeds, record in doc/trim_mismatch.rst):
-       59 of 100 seeds completed at ss_1v62_m40 (largest step mean 0.273 mV, sigma 0.029 mV, 0.361 mV at 3 sigma); the run was stopped for lack of time and ff_1v98_105 was not run. Sign-off run, ten samples a corner: 0.284 mV (tt), 0.297 mV (ss), 0.279 mV (ff), CI run of commit 048a51d.
+       largest step 0.359 mV at 3 sigma at ss_1v62_m40 (mean 0.275 mV, sigma 0.028 mV) and 0.325 mV at ff_1v98_105 (mean 0.265 mV, sigma 0.020 mV), seeds 10001 to 10100 at each. Sign-off run, ten samples a corner: 0.284 mV (tt), 0.297 mV (ss), 0.279 mV (ff), CI run of commit 048a51d.
    * - 5
      - tia_dc.inl_mv is honestly near 0.001 mV, and signoff read it as "not measured" at some corners.
      - a met row could read as missing

@@ -357,8 +357,8 @@ stacked unit). Margins below are |Vds| - |Vdsat| as printed by trim_op at codes 
   larger gm1 in the op-amp, or a segmented bit 6. We took the stack:
 
   4. Two 1/20 um units in series (dac_unit), for every DAC unit and every unit of the reference
-     diode: largest step over ten samples 0.297 mV at ss_1v62_m40 in the CI run (0.386 mV before), and over 59 seeds
-     a mean of 0.273 mV with a sigma of 0.029 mV, so 0.361 mV at 3 sigma. The analysis and the runs are
+     diode: largest step over ten samples 0.297 mV at ss_1v62_m40 in the CI run (0.386 mV before), and over 100
+     seeds a mean of 0.275 mV with a sigma of 0.028 mV, so 0.359 mV at 3 sigma. The analysis and the runs are
      under Stacked unit below.
 
 Stacked unit
@@ -495,11 +495,27 @@ All four rows (trim_step, trim_range, trim_step_mismatch, trim_range_mismatch) a
 corners. The largest step over mismatch fell from 0.386 mV to 0.293 mV.
 
 The seed record (doc/trim_mismatch.rst, ``make trim-seeds``, schematic, with the cascoded bit
-sources) gives at ss_1v62_m40 over seeds 10001 to 10059 a largest step of mean 0.273 mV, sigma
-0.029 mV and worst 0.383 mV (seed 10052), so 0.361 mV at 3 sigma, and a smallest range of mean
-14.81 mV, sigma 0.70 mV and worst 12.51 mV, so 12.71 mV at 3 sigma. Both hold. The run was stopped
-for lack of time before its 100 seeds at ss_1v62_m40 and before ff_1v98_105, where the hand analysis
-above expects the smaller carry sigma.
+sources, seeds 10001 to 10100 at each corner) gives these figures at 3 sigma. Both corners hold, and
+ff_1v98_105 has the smaller carry sigma, as the hand analysis above expects.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step, mean / sigma / worst (mV)
+     - At 3 sigma (mV)
+     - Smallest range, mean / sigma / worst (mV)
+     - At 3 sigma (mV)
+   * - ss_1v62_m40
+     - 0.275 / 0.028 / 0.383 (seed 10052)
+     - 0.359
+     - 14.89 / 0.70 / 12.51
+     - 12.79
+   * - ff_1v98_105
+     - 0.265 / 0.020 / 0.341 (seed 10052)
+     - 0.325
+     - 15.27 / 0.72 / 12.86
+     - 13.12
 
 Cost
 ^^^^
@@ -538,9 +554,9 @@ Cascoded bit sources
   at ff_1v98_105 (schematic, nominal, worst over codes 0, 64 and 127). The bias adds 1 uA of supply.
 
 - **Calibrated offset near its limit at ff_1v98_105** (CI run of commit 048a51d, whole channel on the
-  extracted core). The worst of ten samples is 0.597 mV against 0.6 mV, where the single-unit DAC
-  without cascodes gave 0.136 mV. The cause has not been traced; the settling of the bit nets and of
-  vcas in the decide phase is the first suspect. This stays open.
+  extracted core). The worst of ten samples was 0.597 mV against 0.6 mV, where the single-unit DAC
+  without cascodes gave 0.136 mV. The cause was wiring coupling in the drawn core, and the fix is in
+  the layout notes below.
 
 Latch and switches
 ------------------
@@ -631,3 +647,17 @@ These figures come from the extracted core (`signoff extract` and the core's sig
 - **LVS mismatch on the trim mirror** (core sign-off run). After the mirror moved to 16/4 um in two
   fingers, the layout's size table still drew 4/3 um, and netgen reported xma and xmb as W=16 L=4
   against W=4 L=3. The table now follows the schematic, and LVS matches.
+- **Decide-phase charge from dec and decb** (channel, extracted core, ff_1v98_105, sample 3 of the
+  CI run of commit 048a51d, which gave 0.597 mV after calibration). The calibrated offsets of the ten
+  samples were all positive (0.19 to 0.60 mV), where rounding should centre them on zero. At the
+  start of each decide phase OUT jumped 93 mV down and vcas 93 mV down, and OUT then needed most of
+  the phase to come back, so the sign at the strobe followed the jump more than the residual. The
+  same deck on the schematic core showed no jump (vcas moved 0.4 mV) and gave 0.113 mV. The
+  extraction had 7.3 fF from dec to d2, where the dec track ran beside d2 in the load row's gate
+  channel for 66 um, and 13.1 fF from the DAC's local decb to vcas in the steering row. The 14.5 fC
+  that dec brings onto d2 stands for about 0.17 mV at the input over the 500 ns decide phase, with
+  gm1 at 167 uA/V. Each channel now puts its quiet nets nearest the row, then a supply track over
+  their whole span, then the code and phase lines, and the vertical spines follow the same order.
+  The extraction gives 0.14 fF from dec to d2, 0.31 fF from decb to vcas and at most 3.5 fF from
+  all the switching nets together to any quiet net. The core still passes DRC and LVS, and OUT now
+  moves 17 mV at the start of the decide phase.

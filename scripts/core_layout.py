@@ -463,7 +463,21 @@ class Row:
         return {pin.net for pin in self.pins if pin.side == side}
 
 
-def assign_tracks(pins, spines):
+def switching(net):
+    """Nets that swing rail to rail in calibration: the code and phase lines and the half step's drain."""
+    return (net in ("dec", "decb", "xdac.decb", "xdac.thalf") or net.startswith("code")
+            or net.startswith("xdac.codeb"))
+
+
+def assign_tracks(pins, spines, supply):
+    """Tracks of one channel, index 0 nearest the row.
+
+    Where a channel holds both quiet and switching nets, the quiet ones take the tracks nearest the row,
+    then the supplies, then the switching nets, so that a supply track lies between the two groups over
+    the quiet nets' whole span. A channel with no supply of its own gets the row's supply as a shield.
+    A dec track beside d2 put 7.3 fF on d2 and the DAC's decb beside vcas 13 fF on vcas, and the
+    charge that dec brought in the decide phase moved the calibrated code by a step.
+    """
     spans = {}
     for pin in pins:
         low, high = spans.get(pin.net, (pin.x, pin.x))
@@ -471,18 +485,34 @@ def assign_tracks(pins, spines):
     for net in spans:
         if net in spines:
             spans[net] = (min(spans[net][0], spines[net]), spans[net][1])
-    tracks, ends = {}, []
-    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
-        low, high = spans[net]
-        for index, end in enumerate(ends):
-            if low - VIA_END - 0.3 > end:
-                ends[index] = high + VIA_END
-                break
-        else:
-            index = len(ends)
-            ends.append(high + VIA_END)
-        tracks[net] = (index, low - VIA_END, high + VIA_END)
-    return tracks, len(ends)
+    groups = [[n for n in spans if n not in ("vdd", "vss") and not switching(n)],
+              [n for n in spans if n in ("vdd", "vss")],
+              [n for n in spans if switching(n)]]
+    if not (groups[0] and groups[2]):
+        groups = [list(spans)]
+    else:
+        if not groups[1]:
+            groups[1] = [supply]
+            spans[supply] = (spines[supply], spines[supply])
+        low = min(spans[n][0] for n in groups[0])
+        high = max(spans[n][1] for n in groups[0])
+        for net in groups[1]:
+            spans[net] = (min(spans[net][0], low), max(spans[net][1], high))
+    tracks, first = {}, 0
+    for group in groups:
+        ends = []
+        for net in sorted(group, key=lambda n: (spans[n][0], n)):
+            low, high = spans[net]
+            for index, end in enumerate(ends):
+                if low - VIA_END - 0.3 > end:
+                    ends[index] = high + VIA_END
+                    break
+            else:
+                index = len(ends)
+                ends.append(high + VIA_END)
+            tracks[net] = (first + index, low - VIA_END, high + VIA_END)
+        first += len(ends)
+    return tracks, first
 
 
 def channel_height(count, pitch=TRACK_PITCH):
@@ -504,7 +534,9 @@ def draw_core(out):
             for net in row.nets(side):
                 channels.setdefault(net, set()).add((index, side))
     spine_nets = sorted(net for net in channels if len(channels[net]) > 1 or net in PORTS or net in mim_nets)
-    spine_nets.sort(key=lambda n: (n not in CLOSE, CLOSE.index(n) if n in CLOSE else 0, n))
+    # the quiet spines first, then the supplies, then the switching ones, as in the channels
+    spine_nets.sort(key=lambda n: (n not in CLOSE, CLOSE.index(n) if n in CLOSE else 0,
+                                   2 if switching(n) else 1 if n in ("vdd", "vss") else 0, n))
     spines = {net: snap(-3.0 - i * SPINE_PITCH) for i, net in enumerate(spine_nets)}
     spine_spans = {}
 
@@ -517,8 +549,8 @@ def draw_core(out):
     bands = []
     nwell = None
     for row in reversed(rows):
-        down_tracks, down_count = assign_tracks([pin for pin in row.pins if pin.side == "down"], spines)
-        up_tracks, up_count = assign_tracks([pin for pin in row.pins if pin.side == "up"], spines)
+        down_tracks, down_count = assign_tracks([pin for pin in row.pins if pin.side == "down"], spines, row.supply)
+        up_tracks, up_count = assign_tracks([pin for pin in row.pins if pin.side == "up"], spines, row.supply)
         channel_top = y + channel_height(down_count, row.pitch)
         base = snap(channel_top + 0.45 + TAP + TAP_GAP)
         up_bottom = snap(base + row.height + 0.5)

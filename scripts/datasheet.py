@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -30,6 +31,28 @@ def worst(row, values):
     return max(values, key=abs)
 
 
+def includes(deck, seen=None):
+    """The deck and every project file that it includes, in order."""
+    seen = seen if seen is not None else []
+    if deck in seen or not deck.is_file():
+        return seen
+    seen.append(deck)
+    for match in re.finditer(r"^\.include\s+\"?([^\"\s]+)", deck.read_text(errors="replace"), re.M | re.I):
+        path = (deck.parent / match.group(1)).resolve()
+        if not match.group(1).startswith("/"):
+            includes(path, seen)
+    return seen
+
+
+def netlist_tag(config, bench):
+    """extracted core where the bench places the drawn core, schematic otherwise."""
+    decks = {entry["name"]: Path(entry["deck"]).resolve() for entry in tomllib.loads(Path(config).read_text()).get("bench", [])}
+    if bench not in decks:
+        return "model"
+    placed = re.compile(r"^x\S*\s.*\score\s*$", re.M | re.I)
+    return "extracted core" if any(placed.search(path.read_text(errors="replace")) for path in includes(decks[bench])) else "schematic"
+
+
 def bound(row):
     parts = []
     if "min" in row:
@@ -52,16 +75,14 @@ def main():
         sys.exit(f"datasheet: {values_path} is missing; run the sign-off configuration first")
     rows = limits(args.limits)
     found = defaultdict(lambda: defaultdict(list))
-    sources = defaultdict(set)
     with values_path.open() as stream:
         for record in csv.DictReader(stream):
             corner = record["where"].split()[0]
             found[record["row"]][corner].append(float(record["value"]))
-            sources[record["row"]].add(record["netlist"])
     if not found:
         sys.exit(f"datasheet: {values_path} holds no values")
 
-    width = (28, 20, 12, 12, 12, 6, 10)
+    width = (28, 20, 12, 12, 12, 6, 14)
     rule = "  ".join("=" * size for size in width)
     heading = ("Row", "Limit", *CORNERS, "Unit", "Netlist")
     lines = [
@@ -85,7 +106,7 @@ def main():
             for corner in CORNERS:
                 numbers = found[name].get(corner)
                 cells.append(f"{worst(row, numbers):.4g}" if numbers else "-")
-            cells += [row.get("unit", ""), "/".join(sorted(sources[name]))]
+            cells += [row.get("unit", ""), netlist_tag(args.limits[-1], row["figure"].split(".")[0])]
         lines.append("  ".join(str(text).ljust(size) for text, size in zip(cells, width)).rstrip())
     lines += [rule, ""]
     Path(args.out).write_text("\n".join(lines))
