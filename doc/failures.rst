@@ -660,4 +660,8 @@ These figures come from the extracted core (`signoff extract` and the core's sig
   their whole span, then the code and phase lines, and the vertical spines follow the same order.
   The extraction gives 0.14 fF from dec to d2, 0.31 fF from decb to vcas and at most 3.5 fF from
   all the switching nets together to any quiet net. The core still passes DRC and LVS, and OUT now
-  moves 17 mV at the start of the decide phase.
+  moves 17 mV at the start of the decide phase. Over ten samples at ff_1v98_105 (``signoff sim`` of
+  the channel on the newly extracted core) the calibrated offset is 0.036 to 0.358 mV, signed -0.127
+  to +0.358 mV, and 0.071 mV in the nominal run. The worst, sample 3, still ends one step high. At
+  bit 2's strobe OUT stood 26 mV above VREF and the latch read it low, so what remains is the latch's
+  own offset against the op-amp's swing at the strobe.

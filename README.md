@@ -37,7 +37,7 @@ voltage over process and temperature.
 
 ## Results
 
-Figures below come from the CI run of commit 048a51d from a clean clone (`.ci/run`, which calls
+Figures below come from the CI run of commit 1f0815a from a clean clone (`.ci/run`, which calls
 `make check`). They are the worst over the locked corners and over ten fixed-seed mismatch samples where
 the row has them. Every bench that includes the core ran on its extracted netlist (bandwidth, loop phase
 margin, op-amp gain, and the channel, trim and linearity benches). The operating-point benches
@@ -46,21 +46,21 @@ No figure comes from the model yet.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
 |---|---|---|---|---|---|
-| Offset after calibration, worst of 10 samples (mV) | <= 0.6 | 0.422 | 0.264 | 0.597 | met, with 3 uV to spare at ff |
-| Offset before calibration, worst of 10 samples (mV) | printed | 2.19 | 2.12 | 2.36 | stretch |
+| Offset after calibration, worst of 10 samples (mV) | <= 0.6 | 0.129 | 0.123 | 0.358 | met |
+| Offset before calibration, worst of 10 samples (mV) | printed | 2.03 | 2.04 | 2.15 | stretch |
 | Calibration time after reset release (us) | <= 20 | 9.75 | 9.75 | 9.75 | met |
 | Supply current, dark, after calibration (uA) | <= 120 | 106.0 | | | met |
 | Transimpedance over 0 to 15 uA (kOhm) | 39.4 to 40.6 at tt, 32 to 48 | 40.00 | 43.77 | 36.09 | met |
 | Bandwidth with 2 pF (MHz) | >= 1 | 2.32 | 1.82 | 3.06 | met |
-| Loop phase margin, worst of 0 to 15 uA (deg) | >= 55 | 77.6 | 93.1 | 62.0 | met |
+| Loop phase margin, worst of 0 to 15 uA (deg) | >= 55 | 78.1 | 93.5 | 62.5 | met |
 | Op-amp gain loaded by the feedback network (dB) | >= 68 | 77.0 | 78.6 | 72.6 | met |
 | Deviation from the best-fit line (mV) | <= 0.6 | 0.001 | 0.0005 | 0.0025 | met |
-| Unity-gain phase margin (deg) | >= 45 | 65.8 | 58.3 | 67.5 | met |
+| Unity-gain phase margin (deg) | >= 45 | 68.2 | 60.0 | 69.0 | met |
 | Input-referred noise, 1 kHz to 1 MHz, .noise estimate (nA) | <= 1.5 | 1.14 | | | stretch, met |
 | Trim range, smaller end (mV) | >= 12 | 14.61 | 14.42 | 14.81 | met |
 | Largest trim step (mV) | <= 0.4 | 0.235 | 0.235 | 0.238 | met |
-| Trim range over 10 mismatch samples (mV) | >= 12 | 13.85 | 13.65 | 14.05 | met |
-| Largest trim step over 10 mismatch samples (mV) | <= 0.4 | 0.284 | 0.297 | 0.279 | met |
+| Trim range over 10 mismatch samples (mV) | >= 12 | 13.46 | 13.26 | 13.68 | met |
+| Largest trim step over 10 mismatch samples (mV) | <= 0.4 | 0.284 | 0.295 | 0.280 | met |
 | Op-amp saturation margin, worst device (mV) | >= 0 | 42.9 | 48.4 | 32.0 | met |
 | Trim reference saturation margin (mV) | >= 0 | 42.7 | 46.2 | 31.8 | met |
 | Trim DAC saturation margin, units, cascodes and bias (mV) | >= 0 | 61.5 | 56.8 | 55.4 | met |
@@ -70,12 +70,12 @@ No figure comes from the model yet.
 
 The core's own configuration (`signoff/core.toml`) passed in the same run: zero DRC errors (KLayout and
 Magic), an LVS match, the op-amp gain on the extracted core, and its layout fault caught. The whole CI
-run took 66.6 minutes on a host shared with other runs, over the 30-minute aim, because the stacked
-DAC units doubled the core's device count.
+run took 36.4 minutes of wall time on 8 cores (269.6 minutes of CPU), over the 30-minute aim, because
+the stacked DAC units doubled the core's device count. The trim and channel benches take most of it.
 
 Rows still missed, and parts not built yet, are listed in `signoff/pending` with their reasons.
-`doc/trim_mismatch.rst` holds the seed record of the trim step (59 of 100 seeds at ss_1v62_m40; the run
-was stopped for time), and `doc/design_review.rst` keeps the review's cases with the runs that cover
+`doc/trim_mismatch.rst` holds the seed record of the trim step (100 seeds at ss_1v62_m40 and at
+ff_1v98_105, schematic), and `doc/design_review.rst` keeps the review's cases with the runs that cover
 them. `doc/crossings.rst` holds the crossing-corner run (schematic, ten corners): all 19 nominal rows are
 met there, the mismatch rows are not run at those corners.
 
