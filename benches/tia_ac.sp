@@ -24,6 +24,7 @@ foreach current 0 15e-6
   let tz_db = db(tz)
   let flat_db = tz_db[0] - 3
   meas ac bandwidth when tz_db=flat_db fall=1
+  wrdata tia_ac_response_$current tz
   echo photocurrent $current
   print bandwidth
   if bandwidth < const.bw_worst

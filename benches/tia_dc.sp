@@ -28,5 +28,6 @@ let residual = y - (y_mean + slope*(x - x_mean))
 let inl_mv = 1000*maximum(abs(residual))
 let tz_kohm = -slope*1e3
 print inl_mv tz_kohm
+wrdata tia_dc_transfer.txt v(out)
 .endc
 .end

@@ -57,6 +57,7 @@ foreach current 0 1e-6 2.5e-6 4e-6 7.5e-6 15e-6
   meas ac crossover when loop_db=0
   meas ac phase_at find loop_ph when loop_db=0
   let margin = 180 + phase_at
+  wrdata tia_loop_gain_$current loop_db loop_ph
   echo photocurrent $current
   print margin crossover
   if margin < const.pm_worst

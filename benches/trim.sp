@@ -48,5 +48,6 @@ if range_high_mv < range_low_mv
   let range_mv = range_high_mv
 end
 print step_mv step_least_mv range_low_mv range_high_mv range_mv
+wrdata trim_transfer.txt offset
 .endc
 .end
