@@ -68,3 +68,8 @@ trim-seeds:
 
 clean:
 	rm -rf build
+
+# CONTROLLER FLOW
+.PHONY: flow
+flow:
+	flow/run.sh
