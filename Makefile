@@ -68,3 +68,9 @@ trim-seeds:
 
 clean:
 	rm -rf build
+
+# CALIBRATION CONTROLLER
+# The testbench in Verilator and the reset test in Icarus, both on the RTL alone.
+.PHONY: logic
+logic:
+	$(SIGNOFF) sim $(CONFIG) sar_bench sar_reset --out build/logic/sim

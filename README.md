@@ -134,5 +134,6 @@ ngspice 45 with XSPICE and its vlnggen script, Verilator, make and g++, Python 3
 | `make layout-png` | renders `doc/core_layout.png` with KLayout |
 | `make crossings` | the block benches at the ten crossing corners on the schematic, table in `doc/crossings.rst` |
 | `make trim-seeds` | the trim bench with 100 fixed seeds at ss_1v62_m40 and ff_1v98_105, record in `doc/trim_mismatch.rst` |
+| `make logic` | the controller's self-checking testbench (Verilator, `tb/sar_cal_tb.sv`) and its reset test (Icarus Verilog, `tb/sar_reset_tb.sv`) through `signoff sim` |
 
 CI runs `.ci/run`, which installs what is missing and calls `make check`.
