@@ -73,3 +73,9 @@ clean:
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# CALIBRATION CONTROLLER
+# The testbench in Verilator and the reset test in Icarus, both on the RTL alone.
+.PHONY: logic
+logic:
+	$(SIGNOFF) sim $(CONFIG) sar_bench sar_reset --out build/logic/sim
