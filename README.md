@@ -119,8 +119,10 @@ compensation capacitor is the MIM at the bottom left. The core is 2.38e5 um2 (co
 
 The project needs these tools on PATH: `signoff` (the sign-off command, installed on the machine; only a
 last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means every failure is on the pending list),
-ngspice 45 with XSPICE and its vlnggen script, Verilator, make and g++, Python 3 with gdstk 1.0.3
-(the layout script) and KLayout's Python module (the rendering), and the SKY130 PDK under `$PDK_ROOT`. Each command below builds what it needs on a fresh machine.
+ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog, Yosys and OpenROAD with the
+stock OpenROAD-flow-scripts under `$FLOW_HOME`, make and g++, Python 3 with gdstk 1.0.3 (the layout
+script), KLayout's Python module (the rendering) and matplotlib (the datasheet's plots, outside CI), and
+the SKY130 PDK under `$PDK_ROOT`. Each command below builds what it needs on a fresh machine.
 
 | Command | What it does |
 |---|---|
