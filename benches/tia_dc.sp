@@ -17,6 +17,10 @@ cpd in vdd 2p
 xdut vdd 0 in out vref ibias top_normal
 cload out 0 1p
 
+* Every point of the sweep needs gmin stepping; KLU without the first plain iteration takes
+* 156 s instead of 281 s at tt on the extracted core, with the same figures to seven digits.
+.option klu noopiter
+
 .control
 dc vlevel 0 15 0.25
 let x = v(level)
