@@ -68,3 +68,33 @@ trim-seeds:
 
 clean:
 	rm -rf build
+
+# ERROR AND NOISE MODEL
+# make model runs the model bench once at CORNER and IIN and prints the model. With SEEDS, it
+# first runs MODEL_SAMPLES block samples and writes the seed record from the model's Monte Carlo.
+# signoff sim's status is ignored for the samples, and model/report.py fails instead when a run
+# is missing.
+CORNER ?= tt_1v80_27
+IIN ?= 7.5e-6
+SEEDS ?=
+MODEL_SAMPLES ?= 10
+MODEL_JOBS ?= 2
+
+.PHONY: model model-test
+check: model-test
+
+model-test:
+	$(PYTHON) -m pytest -q tests/cases
+
+model: layout-gds
+	rm -rf build/model/point
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --at iin=$(IIN) --samples 0 --out build/model/point
+	$(PYTHON) -m model.report point --runs build/model/point/spec
+ifneq ($(SEEDS),)
+	rm -rf build/model/seeds
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --at iin=$(IIN) --samples $(MODEL_SAMPLES) --seed 1 \
+	  -j $(MODEL_JOBS) --out build/model/seeds > build/model/seeds.log 2>&1
+	$(PYTHON) -m model.report seeds --runs build/model/seeds/spec --seeds $(SEEDS) --samples $(MODEL_SAMPLES) \
+	  --corner $(CORNER) --command "make model CORNER=$(CORNER) IIN=$(IIN) SEEDS=$(SEEDS)" \
+	  --out doc/model_seeds_$(CORNER).rst
+endif

@@ -139,7 +139,8 @@ def model_point(setup, current):
         "out_transistor_v": transistors["out_normal"],
         "error_mv": 1e3 * abs(out_model - transistors["out_normal"]),
     }
-    record = dict(weights, code=code, rf=rf, gain=gain, current=current, corner=setup.corner, seed=setup.seed)
+    record = dict(weights, code=code, rf=rf, gain=gain, current=current, corner=setup.corner, seed=setup.seed,
+                  figures=figures)
     (setup.directory / "model.json").write_text(json.dumps(record, indent=1))
     return figures
 

@@ -136,3 +136,32 @@ ngspice 45 with XSPICE and its vlnggen script, Verilator, make and g++, Python 3
 | `make trim-seeds` | the trim bench with 100 fixed seeds at ss_1v62_m40 and ff_1v98_105, record in `doc/trim_mismatch.rst` |
 
 CI runs `.ci/run`, which installs what is missing and calls `make check`.
+
+## Error and noise model
+
+The Python model in `model/` (numpy and scipy) predicts OUT after calibration as VREF plus the
+offset left by the controller's search, less the photocurrent through Rf reduced by the loop's
+finite gain, and the input-referred noise from the `.noise` density over 1 kHz to 1 MHz. Its
+offset, bit weights, half-step unit, Rf, gain and noise density come from block runs that the
+bench makes at the same corner and sample, and the transistors are then run at the code the model
+found. `doc/model.rst` gives the equations, the runs and the drift bench.
+
+| Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
+|---|---|---|---|---|---|
+| Model less transistors at 7.5 uA (mV) | <= 0.5 | 0.0010 | 0.0001 | 0.0021 | met |
+| Feedback resistance read by the model (kOhm) | 39.4 to 40.6 at tt | 40.01 | 43.77 | 36.10 | met |
+| Offset drift, 27 to 105 C, model, worst of 10 samples (uV/C) | <= 10 | 1.74 | | | stretch, met |
+
+These come from `signoff sim signoff/ermtrimtia.toml model --corner CORNER` and
+`signoff sim signoff/ermtrimtia.toml drift --corner tt_1v80_27`, one corner at a time, on the
+extracted core with the feedback network and switches as schematic. They are not from a CI run.
+The median drift of the ten samples is 1.50 uV/C.
+
+| Command | What it does |
+|---|---|
+| `make model-test` | the pytest tests of the model and its measurement functions, in `tests/cases/`; `make check` runs them first |
+| `make model CORNER=ss_1v62_m40 IIN=7.5e-6` | runs the model bench at one point and prints the model |
+| `make model CORNER=ss_1v62_m40 IIN=7.5e-6 SEEDS=1000` | also runs ten block samples and writes the model's Monte Carlo of the calibrated offset into `doc/model_seeds_CORNER.rst` |
+
+The planted fault `feedback_resistor_short` shortens the feedback resistor and is caught by the
+model's own reading of Rf.
