@@ -42,11 +42,8 @@ network and switches are the schematic.
      - Gives
    * - weights
      - core, feedback network and switches, as in the channel
-     - ``.noise`` in normal mode at code 64, VREF, then unity-gain offsets at codes 64, 63, the six
-       single bits above 64 and the six below 63, and code 64 with the half-step unit on
-   * - feedback
-     - feedback block with IN at 1.0 V and the photocurrent drawn from OUT
-     - Rf
+     - ``.noise`` in normal mode at code 64, VREF and Rf, then unity-gain offsets at codes 64, 63,
+       the six single bits above 64 and the six below 63, and code 64 with the half-step unit on
    * - gain
      - core and feedback network, loop open for AC only, as in opamp_ac
      - A at the photocurrent and the code found
@@ -57,7 +54,11 @@ network and switches are the schematic.
 The unity-gain offsets are taken with S_ug closed and S_pd parking IN, which is the calibration's
 unity-gain phase. For the half-step point the core's DEC is driven high while the switches' DEC is
 held low, so S_ref stays open and the loop still settles. The weights and tia runs share one element
-list, so a mismatch sample draws the same devices in both. The tia run repeats the unity-gain offset
+list, so a mismatch sample draws the same devices in both. Rf is the drop across the feedback block
+over the photocurrent, read in place in normal mode at code 64 (1 uA stands in for the dark point).
+A first version read Rf from a deck of the feedback block alone. That deck draws another resistor,
+and over ten samples at ss_1v62_m40 the model then missed the transistors by up to 2.35 mV, so the
+in-place reading replaced it. The tia run repeats the unity-gain offset
 at code 64 and the bench fails if it differs from the weights run by more than 0.1 uV.
 
 Agreement with the transistors

@@ -10,9 +10,12 @@ from .spice import Setup, SimulationError, read_table, run
 
 def weight_run(setup, name, current, temp=None, noise=True):
     """Unity-gain offsets at the weight codes, then normal mode at the reset code."""
-    # noise comes first, as the run's first analysis names its plots noise1 and noise2
-    body = decks.state(setup.vdd, decks.RESET_CODE, "normal", current)
-    expect = ["vref_normal", "vos_half"] + [f"vos_c{code}" for code in decks.WEIGHT_CODES]
+    # Rf is read in place from the drop across the feedback block, so it carries this sample's
+    # resistor mismatch; a separate deck would draw another resistor. A small probe current
+    # stands in for the dark point.
+    probe = max(current, 1e-6)
+    body = decks.state(setup.vdd, decks.RESET_CODE, "normal", probe)
+    expect = ["vref_normal", "rf", "vos_half"] + [f"vos_c{code}" for code in decks.WEIGHT_CODES]
     if noise:
         body += """noise v(out) iph dec 20 1k 1meg 1
 setplot noise1
@@ -22,9 +25,10 @@ let in_rms_na = 1e9*inoise_total
 print in_rms_na
 """
         expect.append("in_rms_na")
-    body += """op
+    body += f"""op
 let vref_normal = v(vref)
-print vref_normal
+let rf = (v(in) - v(out))/{probe:g}
+print vref_normal rf
 """
     for code in decks.WEIGHT_CODES:
         body += decks.unity_offset(setup.vdd, code, f"vos_c{code}")
@@ -43,6 +47,7 @@ def parameters(values):
         "lower_weights": [below - values[f"vos_c{code}"] for code in decks.LOWER_CODES],
         "half_step": values["vos_half"] - reset,
         "vref": values["vref_normal"],
+        "rf": values["rf"],
     }
     if "in_rms_na" in values:
         result["noise_spice_na"] = values["in_rms_na"]
@@ -66,18 +71,6 @@ print gain
 """
     values = run(setup, "gain", setup.preamble("gain") + decks.gain() + decks.control(body), ["gain"])
     return values["gain"]
-
-
-def feedback_run(setup, current):
-    # a small probe current where the model is asked about the dark output
-    probe = max(current, 1e-6)
-    body = f"""alter iload dc = {probe:g}
-op
-let rf = (v(in) - v(out))/{probe:g}
-print rf
-"""
-    values = run(setup, "feedback", setup.preamble("feedback") + decks.feedback() + decks.control(body), ["rf"])
-    return values["rf"]
 
 
 def normal_run(setup, name, code, current, temps, reference, reference_temp):
@@ -114,7 +107,7 @@ def model_point(setup, current):
     table = offsets(weights)
     code = channel.search(table, weights["half_step"])
     residual = table[code]
-    rf = feedback_run(setup, current)
+    rf = weights["rf"]
     gain = gain_run(setup, code, current)
     noise = read_table(setup.directory / "noise.txt", 1)
     noise_na = 1e9 * channel.input_noise(noise[:, 0], noise[:, 1])
@@ -139,7 +132,7 @@ def model_point(setup, current):
         "out_transistor_v": transistors["out_normal"],
         "error_mv": 1e3 * abs(out_model - transistors["out_normal"]),
     }
-    record = dict(weights, code=code, rf=rf, gain=gain, current=current, corner=setup.corner, seed=setup.seed,
+    record = dict(weights, code=code, gain=gain, current=current, corner=setup.corner, seed=setup.seed,
                   figures=figures)
     (setup.directory / "model.json").write_text(json.dumps(record, indent=1))
     return figures
