@@ -65,7 +65,8 @@ Agreement with the transistors
 ------------------------------
 
 Figures from ``signoff sim signoff/ermtrimtia.toml model --corner CORNER``, nominal sample, 7.5 uA,
-extracted core. They are model figures except the transistor output.
+extracted core. They are model figures except the transistor output. Two mismatch samples at
+ss_1v62_m40 gave errors of 0.0006 mV and 0.0014 mV.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +98,7 @@ extracted core. They are model figures except the transistor output.
    * - Rf (kOhm)
      - 40.01
      - 43.77
-     - 36.10
+     - 36.09
    * - Loaded gain (dB)
      - 77.7
      - 79.1
@@ -107,9 +108,9 @@ extracted core. They are model figures except the transistor output.
      - 0.67141
      - 0.72903
    * - Model less transistors (mV)
-     - 0.0010
-     - 0.0001
-     - 0.0021
+     - 0.0011
+     - 0.0002
+     - 0.0030
    * - Input-referred noise (nA)
      - 1.140
      - 0.968

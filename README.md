@@ -148,8 +148,8 @@ found. `doc/model.rst` gives the equations, the runs and the drift bench.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
 |---|---|---|---|---|---|
-| Model less transistors at 7.5 uA (mV) | <= 0.5 | 0.0010 | 0.0001 | 0.0021 | met |
-| Feedback resistance read by the model (kOhm) | 39.4 to 40.6 at tt | 40.01 | 43.77 | 36.10 | met |
+| Model less transistors at 7.5 uA (mV) | <= 0.5 | 0.0011 | 0.0002 | 0.0030 | met |
+| Feedback resistance read by the model (kOhm) | 39.4 to 40.6 at tt | 40.01 | 43.77 | 36.09 | met |
 | Offset drift, 27 to 105 C, model, worst of 10 samples (uV/C) | <= 10 | 1.74 | | | stretch, met |
 
 These come from `signoff sim signoff/ermtrimtia.toml model --corner CORNER` and
