@@ -107,5 +107,5 @@ ifneq ($(SEEDS),)
 	  -j $(MODEL_JOBS) --out build/model/seeds > build/model/seeds.log 2>&1
 	$(PYTHON) -m model.report seeds --runs build/model/seeds/spec --seeds $(SEEDS) --samples $(MODEL_SAMPLES) \
 	  --corner $(CORNER) --command "make model CORNER=$(CORNER) IIN=$(IIN) SEEDS=$(SEEDS)" \
-	  --out doc/model_seeds_$(CORNER).rst
+	  --out doc/model_seeds_$(CORNER).rst --offsets build/model/offsets.csv
 endif

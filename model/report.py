@@ -60,7 +60,7 @@ def spreads(found):
     return result
 
 
-def seeds(folder, count, samples, corner, command, out):
+def seeds(folder, count, samples, corner, command, out, offsets=None):
     # the nominal run, which has no mismatch, is left out of the spread
     found = [record for record in records(folder) if record.get("seed")]
     if len(found) != samples:
@@ -115,6 +115,11 @@ def seeds(folder, count, samples, corner, command, out):
     lines += ["", f"The block samples' own calibrated offsets, from the model at each sample, lie between "
               f"{block_residuals.min():.4f} mV and {block_residuals.max():.4f} mV.", ""]
     Path(out).write_text("\n".join(lines))
+    if offsets:
+        Path(offsets).parent.mkdir(parents=True, exist_ok=True)
+        table = ["seed,code,offset_mv"] + [f"{index + 1},{code},{1e3 * residual:.6f}"
+                                            for index, (code, residual) in enumerate(zip(codes, residuals))]
+        Path(offsets).write_text("\n".join(table) + "\n")
     print("\n".join(f"{label}: {value}" for label, value in rows))
 
 
@@ -127,6 +132,7 @@ def main(argv=None):
     parser.add_argument("--corner")
     parser.add_argument("--command")
     parser.add_argument("--out")
+    parser.add_argument("--offsets", help="a CSV of every seed's code and calibrated offset, for the datasheet")
     arguments = parser.parse_args(argv)
     try:
         if arguments.kind == "point":
@@ -135,7 +141,7 @@ def main(argv=None):
             if None in (arguments.seeds, arguments.samples, arguments.corner, arguments.command, arguments.out):
                 raise ValueError("seeds needs --seeds, --samples, --corner, --command and --out")
             seeds(arguments.runs, arguments.seeds, arguments.samples, arguments.corner, arguments.command,
-                  arguments.out)
+                  arguments.out, arguments.offsets)
     except (ValueError, KeyError, json.JSONDecodeError) as error:
         print(f"model.report: {error}", file=sys.stderr)
         return 1

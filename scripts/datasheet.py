@@ -14,6 +14,15 @@ import numpy as np
 CORNERS = ("tt_1v80_27", "ss_1v62_m40", "ff_1v98_105")
 OFFSET_LIMIT_MV = 0.6
 
+# command benches, by what they judge
+COMMAND_TAGS = {
+    "model": "model and extracted core",
+    "drift": "model",
+    "sar_bench": "RTL",
+    "sar_reset": "RTL",
+    "sar_flow": "routed",
+}
+
 PINS = [
     ("VDD", "supply", "1.62 V to 1.98 V"),
     ("VSS", "ground", ""),
@@ -72,9 +81,12 @@ def includes(deck, seen=None):
 
 def netlist_tag(config, bench):
     """extracted core where the bench places the drawn core, schematic otherwise."""
-    decks = {entry["name"]: Path(entry["deck"]).resolve() for entry in tomllib.loads(Path(config).read_text()).get("bench", [])}
+    if bench in COMMAND_TAGS:
+        return COMMAND_TAGS[bench]
+    decks = {entry["name"]: Path(entry["deck"]).resolve()
+             for entry in tomllib.loads(Path(config).read_text()).get("bench", []) if "deck" in entry}
     if bench not in decks:
-        return "model"
+        sys.exit(f"datasheet: no deck or tag for bench {bench}")
     placed = re.compile(r"^x\S*\s.*\score\s*$", re.M | re.I)
     return "extracted core" if any(placed.search(path.read_text(errors="replace")) for path in includes(decks[bench])) else "schematic"
 
@@ -124,7 +136,7 @@ def offsets(path):
     return np.array(values)
 
 
-def plots(runs, model, folder, run_name):
+def plots(runs, model, model_run, folder, run_name):
     """The datasheet's curves, one PNG each. Returns (file, caption) pairs."""
     import matplotlib
     matplotlib.use("Agg")
@@ -192,7 +204,7 @@ def plots(runs, model, folder, run_name):
         axis.axvline(edge, color="red", linewidth=0.8)
     axis.set(xlabel="Offset after calibration (mV)", ylabel="Seeds", title=f"Calibrated offset, {len(values)} seeds")
     axis.grid(True, alpha=0.3)
-    save(figure, "offset_histogram.png", f"Offset after calibration over {len(values)} seeds (model, {model})")
+    save(figure, "offset_histogram.png", f"Offset after calibration over {len(values)} seeds (model, {model_run})")
     return made
 
 
@@ -204,6 +216,7 @@ def main():
     parser.add_argument("--run", default="signoff run signoff/ermtrimtia.toml")
     parser.add_argument("--runs", type=Path, default=Path("build/signoff/ermtrimtia/spec"), help="the sign-off run's bench folders")
     parser.add_argument("--model", type=Path, default=Path("build/model/offsets.csv"), help="the model's offsets, one per seed")
+    parser.add_argument("--model-run", default="make model CORNER=ss_1v62_m40 IIN=7.5e-6 SEEDS=1000")
     parser.add_argument("--plots", type=Path, default=Path("doc/datasheet"))
     args = parser.parse_args()
 
@@ -219,7 +232,7 @@ def main():
     if not found:
         sys.exit(f"datasheet: {values_path} holds no values")
 
-    width = (28, 20, 12, 12, 12, 6, 14)
+    width = (28, 20, 12, 12, 12, 6, 25)
     rule = "  ".join("=" * size for size in width)
     heading = ("Row", "Limit", *CORNERS, "Unit", "Netlist")
     lines = [
@@ -251,7 +264,7 @@ def main():
     ]
     for name, row in rows.items():
         if name not in found:
-            cells = [name, bound(row), "not built", "", "", row.get("unit", ""), ""]
+            cells = [name, bound(row), "no value", "", "", row.get("unit", ""), ""]
         else:
             cells = [name, bound(row)]
             for corner in CORNERS:
@@ -260,7 +273,7 @@ def main():
             cells += [row.get("unit", ""), netlist_tag(args.limits[-1], row["figure"].split(".")[0])]
         lines.append("  ".join(str(text).ljust(size) for text, size in zip(cells, width)).rstrip())
     lines += [rule, "", "Curves", "------", ""]
-    for name, caption in plots(args.runs, args.model, args.plots, args.run):
+    for name, caption in plots(args.runs, args.model, args.model_run, args.plots, args.run):
         lines += [f".. figure:: {args.plots.name}/{name}", "", f"   {caption}.", ""]
     Path(args.out).write_text("\n".join(lines))
 
