@@ -37,12 +37,12 @@ voltage over process and temperature.
 
 ## Results
 
-Figures below come from the CI run of commit 1f0815a from a clean clone (`.ci/run`, which calls
+Figures below come from the CI run of commit 7f4ad40 from a clean clone (`.ci/run`, which calls
 `make check`). They are the worst over the locked corners and over ten fixed-seed mismatch samples where
 the row has them. Every bench that includes the core ran on its extracted netlist (bandwidth, loop phase
 margin, op-amp gain, and the channel, trim and linearity benches). The operating-point benches
 (opamp_op, trim_op) and the SC device bench place the blocks on their own and ran on the schematic.
-No figure comes from the model yet.
+The model's and the controller's rows are in the next table.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
 |---|---|---|---|---|---|
@@ -66,12 +66,22 @@ No figure comes from the model yet.
 | Trim DAC saturation margin, units, cascodes and bias (mV) | >= 0 | 61.5 | 56.8 | 55.4 | met |
 | Input SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 44.2 | 44.4 | 45.2 | met |
 | Tail SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 49.2 | 58.8 | 37.6 | met |
-| Model agreement, drift, controller bench, reset test and flow | | | | | not built, pending |
+
+| Row (CI run of commit 7f4ad40) | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| Model less transistors at 7.5 uA (mV) | <= 0.5 | 0.0011 / 0.0002 / 0.0030 (tt / ss / ff) | model and extracted core | met |
+| Offset drift, 27 to 105 C, worst of 10 samples at tt (uV/C) | <= 10 | 1.74 (median 1.50) | model | stretch, met |
+| Controller testbench failures | 0 | 0 | RTL, Verilator | met |
+| Unknown outputs after reset | 0 | 0 | RTL, Icarus | met |
+| Route violations | 0 | 0 | routed, sky130hd | met |
+| Setup / hold slack, slow Liberty, 5 % derate (ns) | >= 0 | 477.6 / 0.685 | routed | met |
+| Setup / hold slack, fast Liberty, 5 % derate (ns) | >= 0 | 479.2 / 0.211 | routed | met |
 
 The core's own configuration (`signoff/core.toml`) passed in the same run: zero DRC errors (KLayout and
 Magic), an LVS match, the op-amp gain on the extracted core, and its layout fault caught. The whole CI
-run took 36.4 minutes of wall time on 8 cores (269.6 minutes of CPU), over the 30-minute aim, because
-the stacked DAC units doubled the core's device count. The trim and channel benches take most of it.
+run took 41.1 minutes of wall time on 8 cores (307 minutes of CPU), over the 30-minute aim, because
+the stacked DAC units doubled the core's device count. The trim and channel benches take most of it,
+and on a two-core machine the same run would take over two hours. All four planted faults were caught.
 
 Rows still missed, and parts not built yet, are listed in `signoff/pending` with their reasons.
 `doc/trim_mismatch.rst` holds the seed record of the trim step (100 seeds at ss_1v62_m40 and at
@@ -158,8 +168,8 @@ found. `doc/model.rst` gives the equations, the runs and the drift bench.
 
 These come from `signoff sim signoff/ermtrimtia.toml model --corner CORNER` and
 `signoff sim signoff/ermtrimtia.toml drift --corner tt_1v80_27`, one corner at a time, on the
-extracted core with the feedback network and switches as schematic. They are not from a CI run.
-The median drift of the ten samples is 1.50 uV/C.
+extracted core with the feedback network and switches as schematic. The CI run of commit 7f4ad40
+gave the same figures (see Results). The median drift of the ten samples is 1.50 uV/C.
 
 | Command | What it does |
 |---|---|
