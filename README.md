@@ -83,7 +83,7 @@ run took 41.1 minutes of wall time on 8 cores (307 minutes of CPU), over the 30-
 the stacked DAC units doubled the core's device count. The trim and channel benches take most of it,
 and on a two-core machine the same run would take over two hours. All four planted faults were caught.
 
-Rows still missed, and parts not built yet, are listed in `signoff/pending` with their reasons.
+`signoff/pending` is empty: every row is built and met in that run.
 `doc/trim_mismatch.rst` holds the seed record of the trim step (100 seeds at ss_1v62_m40 and at
 ff_1v98_105, schematic), and `doc/design_review.rst` keeps the review's cases with the runs that cover
 them. `doc/crossings.rst` holds the crossing-corner run (schematic, ten corners): all 19 nominal rows are
