@@ -665,3 +665,12 @@ These figures come from the extracted core (`signoff extract` and the core's sig
   to +0.358 mV, and 0.071 mV in the nominal run. The worst, sample 3, still ends one step high. At
   bit 2's strobe OUT stood 26 mV above VREF and the latch read it low, so what remains is the latch's
   own offset against the op-amp's swing at the strobe.
+
+Model
+-----
+
+- **Model missed the transistors by up to 2.35 mV** (model bench, ten samples at ss_1v62_m40,
+  extracted core). Rf was first read from a deck of the feedback block alone, which draws its own
+  resistor mismatch, so the model's Rf was not the one in the TIA run. Rf is now read in place, as the
+  drop across the feedback block over the photocurrent in the same netlist, and the nominal errors are
+  0.0011, 0.0002 and 0.0030 mV (tt, ss, ff).
