@@ -29,10 +29,17 @@ xload2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd
 * W/L 16 runs denser than the load even at 55 uA (15 uA photocurrent), so d2 sits below d1 and
 * xload2 stays 0.39 V above its saturation voltage at ff_1v98_105
 xdrive out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* The sink takes its gate through 100 kOhm. OUT swings rail to rail in the decide phase, and without
-* the resistor the sink's gate-drain charge kicks the tail and the trim reference through the shared
-* bias line, which does not recover within the 500 ns of a decision.
-xrsink ibias nsink vss sky130_fd_pr__res_high_po w=0.35 l=107
+
+* SINK BIAS
+* The sink has its own diode, fed by a copy of IBIAS. OUT swings rail to rail in the decide phase and
+* couples into the sinks' gates; the diode pulls nsink back within the unity-gain phase, and the kick
+* never reaches the tail or the trim reference. Half units at 2.5 uA, so the branch costs 5 uA.
+xcopyd pcopy ibias copym vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 $ half a tail unit
+xcopys copym ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+xpcopy pcopy pcopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsink nsink pcopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkd nsink nsink sinkm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 $ half a sink unit, same fingers
+xsinks sinkm nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 xsink0 out nsink vss vss sc_nfet_tail
 xsink1 out nsink vss vss sc_nfet_tail
 xsink2 out nsink vss vss sc_nfet_tail
@@ -54,7 +61,9 @@ xcc cz out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * Rz 9.4 kOhm at tt plus the switch. More helps the loop at ff_1v98_105, less the unity-gain phase at
 * ss_1v98_m40 and fs_1v98_m40.
 xrz cz cs vss sky130_fd_pr__res_high_po w=0.35 l=8.5
-* Cc switch, open while dec is high; its on-resistance is part of Rz
-xccn cs decb d2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccp cs dec d2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cc switch, open while dec is high; its on-resistance is part of Rz. The two devices carry equal
+* channel charge at tt, so opening the switch leaves d2 where it was. The pfet is off at ss_1v62_m40,
+* where the nfet carries the switch.
+xccn cs decb d2 vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xccp cs dec d2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends opamp

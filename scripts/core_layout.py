@@ -13,17 +13,20 @@ SIZES = {
     # sc_nfet_tail
     "tail.XD": dict(w=40, l=1, nf=4),
     "tail.XS": dict(w=32, l=2, nf=4),
+    # half a tail unit: the sink's bias diode and the IBIAS copy that feeds it
+    "half.XD": dict(w=20, l=1, nf=2),
+    "half.XS": dict(w=16, l=2, nf=2),
     # opamp
     "xinn": 4,                               # units a side
     "xtail": 4,
     "xsink": 14,
     "xload": dict(w=20, l=4, nf=4),          # xload1, xload2
     "xdrive": dict(w=40, l=2.5, nf=8),
-    "xrsink": dict(w=0.35, l=107),
+    "xpcopy": dict(w=2, l=4),                # xpcopy, xpsink
     "xcc": dict(w=40, l=40),
     "xrz": dict(w=0.35, l=8.5),
-    "xccn": dict(w=2, l=0.15),
-    "xccp": dict(w=2, l=0.35),
+    "xccn": dict(w=3.2, l=0.15),
+    "xccp": dict(w=0.42, l=0.35),
     # trimref
     "xrtop": dict(w=0.35, l=20.5),
     "xrbot": dict(w=0.35, l=521),
@@ -314,12 +317,15 @@ def tail_row():
     devices = self_cascode("tail", "vss", "vss", "vss", None)[1:]
     for drain, name in order:
         devices += self_cascode("tail", drain, "ibias", "vss", name)
+    devices += self_cascode("half", "xamp.pcopy", "ibias", "vss", "xamp.xcopy")
     return devices + self_cascode("tail", "vss", "vss", "vss", None)[:1]
 
 
 def sink_row():
     devices = self_cascode("tail", "vss", "vss", "vss", None)[1:]
     for i in range(SIZES["xsink"]):
+        if i == SIZES["xsink"] // 2:
+            devices += self_cascode("half", "xamp.nsink", "xamp.nsink", "vss", "xamp.xsinkbias")
         devices += self_cascode("tail", "out", "xamp.nsink", "vss", f"xamp.xsink{i}")
     return devices + self_cascode("tail", "vss", "vss", "vss", None)[:1]
 
@@ -339,7 +345,6 @@ def switch_row():
 def resistor_row():
     # no supply column here, so the ties hold the tap strip at vss
     return [Tie("vss"),
-            Resistor(SIZES["xrsink"]["l"], "ibias", "xamp.nsink"),
             Resistor(SIZES["xrz"]["l"], "xamp.cs", "xamp.cz"),
             Resistor(SIZES["xrtop"]["l"], "xref.slice", "vref"),
             Resistor(SIZES["xrbot"]["l"], "xref.slice", "vss"),
@@ -360,6 +365,10 @@ def load_row():
     devices += [dummy("pfet_lvt", finger, mirror["l"]),
                 Mos("pfet_lvt", finger, mirror["l"], interdigitated("xref.rb", "vbp", mirror["nf"]), "xref.rb"),
                 dummy("pfet_lvt", finger, mirror["l"])]
+    copy = SIZES["xpcopy"]
+    devices += [dummy("pfet_lvt", copy["w"], copy["l"]),
+                Mos("pfet_lvt", copy["w"], copy["l"], interdigitated("xamp.pcopy", "xamp.nsink", 1), "xamp.pcopy"),
+                dummy("pfet_lvt", copy["w"], copy["l"])]
     ccp = SIZES["xccp"]
     devices.append(Mos("pfet_lvt", ccp["w"], ccp["l"], ["xamp.cs", "d2"], "dec"))
     return devices
