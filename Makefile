@@ -3,32 +3,34 @@ CONFIG  := signoff/ermtrimtia.toml
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all typ corners crossings gmid check review datasheet layout layout-gds layout-png trim-seeds clean
+.PHONY: all typ corners crossings gmid check review datasheet layout layout-gds layout-png trim-seeds offset-seeds clean
 all: check
 
 include mk/cosim.mk
 
-typ: cosim
+# Every bench that places the core simulates its extracted netlist, so each target draws it first.
+typ: cosim layout-gds
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt_1v80_27 --samples 0
 
-corners: cosim
+corners: cosim layout-gds
 	$(SIGNOFF) run $(CONFIG)
 
 # CROSSING CORNERS
-# The nominal sample of each block's bench at points that no locked corner holds, on the schematic.
-# signoff sim exits non-zero on any miss, so the table's generator judges the run.
+# The nominal sample of each bench at the five processes with each pair of supply and temperature
+# extremes, the core extracted. signoff sim exits non-zero on any miss, so the table's generator
+# judges the run.
 CROSSING_BENCHES := opamp_ac,opamp_op,tia_loop,tia_ac,tia_dc,opamp_ug,trim,trim_op,sc_device,channel
-CROSSING_CORNERS := tt_1v62_105,tt_1v98_m40,ss_1v62_105,ss_1v98_m40,ff_1v62_105,ff_1v98_m40,sf_1v62_105,sf_1v98_m40,fs_1v62_105,fs_1v98_m40
+CROSSING_CORNERS := tt_1v62_m40,tt_1v62_105,tt_1v98_m40,tt_1v98_105,ss_1v62_m40,ss_1v62_105,ss_1v98_m40,ss_1v98_105,ff_1v62_m40,ff_1v62_105,ff_1v98_m40,ff_1v98_105,sf_1v62_m40,sf_1v62_105,sf_1v98_m40,sf_1v98_105,fs_1v62_m40,fs_1v62_105,fs_1v98_m40,fs_1v98_105
 JOBS ?= 4
 CROSSING_RUN = $(SIGNOFF) sim crossings/crossings.toml $(subst $(comma),$(space),$(CROSSING_BENCHES)) \
-	--corner $(CROSSING_CORNERS) --schematic --samples 0 -j $(JOBS) --out build/crossings
+	--corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings
 comma := ,
 space := $(empty) $(empty)
 
-crossings: cosim
+crossings: cosim layout-gds
 	-$(CROSSING_RUN) > build/crossings.log 2>&1
 	$(PYTHON) scripts/crossings.py --values build/crossings/spec/values.csv --benches $(CROSSING_BENCHES) \
-	  --command "make crossings" --out doc/crossings.rst
+	  --corners $(CROSSING_CORNERS) --command "make crossings" --out doc/crossings.rst
 
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid --doc doc/gmid.rst
@@ -39,8 +41,15 @@ check: cosim layout-gds
 	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; done
 
-datasheet:
+# The datasheet reads the last sign-off run and the model's seed record, and makes either if missing.
+datasheet: build/signoff/ermtrimtia/spec/values.csv build/model/offsets.csv
 	$(PYTHON) scripts/datasheet.py
+
+build/signoff/ermtrimtia/spec/values.csv:
+	$(MAKE) corners
+
+build/model/offsets.csv:
+	$(MAKE) model CORNER=ss_1v62_m40 IIN=7.5e-6 SEEDS=1000
 
 layout: layout-gds
 	$(SIGNOFF) run signoff/core.toml
@@ -51,7 +60,7 @@ layout-gds:
 layout-png: layout-gds
 	$(KLAYOUT_PYTHON) scripts/core_png.py --gds build/gds/core.gds --out doc/core_layout.png
 
-review: cosim
+review: cosim layout-gds
 	scripts/review_runs.sh
 
 # signoff sim exits non-zero when a sample misses a row's limit, so each run's status is ignored and
@@ -65,6 +74,25 @@ trim-seeds:
 	done
 	$(PYTHON) scripts/trim_seeds.py --runs build/trim_seeds --corners ss_1v62_m40,ff_1v98_105 \
 	  --samples 100 --seed 1 --out doc/trim_mismatch.rst
+
+# CALIBRATED OFFSET OVER SEEDS
+# The channel on the extracted core with 100 fixed seeds at each corner, beside the model's spread
+# there. signoff sim exits non-zero when a sample misses a row, so each run's status is ignored and
+# offset_seeds.py fails instead when a run is missing or a figure cannot be read.
+OFFSET_SEED_CORNERS := ff_1v98_105 tt_1v80_27
+OFFSET_SEEDS ?= 100
+offset-seeds: cosim layout-gds
+	mkdir -p build/offset_seeds
+	for corner in $(OFFSET_SEED_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) channel --corner $$corner --samples $(OFFSET_SEEDS) --seed 1 -j $(JOBS) \
+	    --out build/offset_seeds/$$corner > build/offset_seeds/$$corner.log 2>&1; \
+	  tail -n 1 build/offset_seeds/$$corner.log; \
+	  $(MAKE) model CORNER=$$corner IIN=7.5e-6 SEEDS=1000 && cp build/model/offsets.csv build/offset_seeds/model_$$corner.csv; \
+	done
+	$(PYTHON) scripts/offset_seeds.py --runs build/offset_seeds --corners $(subst $(space),$(comma),$(OFFSET_SEED_CORNERS)) \
+	  --samples $(OFFSET_SEEDS) --seed 1 $(foreach corner,$(OFFSET_SEED_CORNERS),--model $(corner)=build/offset_seeds/model_$(corner).csv) \
+	  --command "signoff sim $(CONFIG) channel --corner CORNER --samples $(OFFSET_SEEDS) --seed 1 -j JOBS --out build/offset_seeds/CORNER" \
+	  --out doc/offset_seeds.rst --plot doc/offset_seeds.png
 
 clean:
 	rm -rf build

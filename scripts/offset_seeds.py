@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import re
+import statistics
+import sys
+from pathlib import Path
+
+# the specification's headline limit and the project's floor row
+OFFSET_MAX_MV = 0.6
+FLOOR_MAX_MV = 0.15
+
+FIGURES = ("code", "offset_signed_mv", "decision_errors", "decision_errors_static")
+
+
+class RecordError(Exception):
+    pass
+
+
+def figure(text, name, where):
+    match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+    if not match:
+        raise RecordError(f"{where}: no {name} printed")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise RecordError(f"{where}: {name} reads {match.group(1)!r}") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where}: {name} is {value}")
+    return value
+
+
+def seed_of(deck, where):
+    match = re.search(r"^\.option\s+seed\s*=\s*(\d+)", deck, re.M | re.I)
+    if not match:
+        raise RecordError(f"{where}: no seed in the deck")
+    return int(match.group(1))
+
+
+def read_corner(folder, corner, samples):
+    """One record a sample run of the channel at one corner, in seed order."""
+    runs = sorted((folder / "spec" / "channel").glob(f"{corner}_sample_*"))
+    if len(runs) != samples:
+        raise RecordError(f"{corner}: {len(runs)} sample runs in {folder}, expected {samples}")
+    records = []
+    for run in runs:
+        log, deck = run / "run.log", run / "run.sp"
+        if not log.is_file() or not deck.is_file():
+            raise RecordError(f"{run}: run.log or run.sp missing")
+        text = log.read_text(errors="replace")
+        record = {name: figure(text, name, log) for name in FIGURES}
+        record["seed"] = seed_of(deck.read_text(errors="replace"), deck)
+        records.append(record)
+    return sorted(records, key=lambda record: record["seed"])
+
+
+def read_model(path):
+    """The model's calibrated offsets in mV, one a seed, from the model report's CSV."""
+    if not path.is_file():
+        raise RecordError(f"{path} is missing; the model's seed run did not write it")
+    values = []
+    with path.open() as stream:
+        for row in csv.DictReader(stream):
+            try:
+                value = float(row["offset_mv"])
+            except (KeyError, TypeError, ValueError):
+                raise RecordError(f"{path}: a row without a readable offset_mv") from None
+            if not math.isfinite(value):
+                raise RecordError(f"{path}: offset_mv is {value}")
+            values.append(value)
+    if len(values) < 2:
+        raise RecordError(f"{path}: fewer than two offsets")
+    return values
+
+
+def spread(values):
+    """Mean, sigma, worst magnitude and |mean| + 3 sigma of signed offsets."""
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values)
+    return mean, sigma, max(values, key=abs), abs(mean) + 3 * sigma
+
+
+def misses(records):
+    """Seeds beyond the floor or with a wrong decision, each with its reason."""
+    found = []
+    for record in records:
+        reasons = []
+        if abs(record["offset_signed_mv"]) > OFFSET_MAX_MV:
+            reasons.append(f"offset beyond {OFFSET_MAX_MV} mV")
+        elif abs(record["offset_signed_mv"]) > FLOOR_MAX_MV:
+            reasons.append(f"offset beyond the {FLOOR_MAX_MV} mV floor")
+        if record["decision_errors_static"] > 0:
+            reasons.append(f"{record['decision_errors_static']:g} wrong decisions against the static residual")
+        if record["decision_errors"] > 0:
+            reasons.append(f"{record['decision_errors']:g} latch decisions against OUT at the strobe")
+        if reasons:
+            found.append((record["seed"], ", ".join(reasons)))
+    return found
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule, ""]
+
+
+def histogram(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure_, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    edges = [x / 100 for x in range(-30, 31, 2)]
+    for corner, records in results.items():
+        axes.hist([record["offset_signed_mv"] for record in records], bins=edges, histtype="step",
+                  linewidth=1.5, label=corner)
+    for limit in (-FLOOR_MAX_MV, FLOOR_MAX_MV):
+        axes.axvline(limit, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("calibrated offset (mV)")
+    axes.set_ylabel("seeds")
+    axes.set_title("Calibrated offset over mismatch seeds, extracted core", fontsize=10)
+    axes.legend(fontsize=8)
+    figure_.tight_layout()
+    figure_.savefig(path)
+    plt.close(figure_)
+
+
+def record(folder, corners, samples, seed, command, model=None, note=""):
+    results = {corner: read_corner(folder / corner, corner, samples) for corner in corners}
+    model = model or {}
+    missing = [corner for corner in corners if corner not in model]
+    if missing:
+        raise RecordError(f"no model offsets for {', '.join(missing)}")
+    models = {corner: read_model(model[corner]) for corner in corners}
+
+    lines = [
+        ".. Generated by scripts/offset_seeds.py from the channel bench's run logs and the model's",
+        "   seed record; do not edit by hand.",
+        "",
+        "Calibrated offset over mismatch seeds",
+        "=====================================",
+        "",
+        f"The whole channel ran on the extracted core, through reset and calibration by the controller,",
+        f"with {samples} fixed mismatch seeds at each corner below, by ``make offset-seeds``, which",
+        "calls once for each corner:",
+        "",
+        f"``{command}``",
+        "",
+        "The offset is V(IN) - V(VREF) on the dark plateau after calibration. A wrong decision is",
+        "counted two ways: the latch's output against the sign of OUT - VREF at the strobe",
+        "(decision_errors), and each registered decision against the static residual at that trial",
+        "(decision_errors_static). The model's spread comes from its own search over its seed count,",
+        "with parameters from block runs at the same corner.",
+        "",
+        "Summary",
+        "-------",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        signed = [record["offset_signed_mv"] for record in results[corner]]
+        mean, sigma, worst, three = spread(signed)
+        wrong = sum(1 for record in results[corner] if record["decision_errors_static"] > 0)
+        latch = sum(1 for record in results[corner] if record["decision_errors"] > 0)
+        beyond = sum(1 for value in signed if abs(value) > FLOOR_MAX_MV)
+        rows.append((corner, "channel, extracted", len(signed), f"{mean:+.4f}", f"{sigma:.4f}", f"{worst:+.4f}",
+                     f"{three:.4f}", beyond, wrong, latch))
+        model_mean, model_sigma, model_worst, model_three = spread(models[corner])
+        model_beyond = sum(1 for value in models[corner] if abs(value) > FLOOR_MAX_MV)
+        rows.append((corner, "model", len(models[corner]), f"{model_mean:+.4f}", f"{model_sigma:.4f}",
+                     f"{model_worst:+.4f}", f"{model_three:.4f}", model_beyond, "", ""))
+    lines += table(("Corner", "Source", "Seeds", "Mean", "Sigma", "Worst", "abs(mean) + 3 sigma",
+                    f"Beyond {FLOOR_MAX_MV}", "Wrong decisions", "Latch errors"), rows)
+    lines += ["Offsets are in mV. The two decision columns count seeds with at least one wrong decision.", ""]
+    lines += [".. image:: offset_seeds.png", "   :alt: histogram of the calibrated offset, extracted core", ""]
+
+    lines += ["Misses", "------", ""]
+    listed = [(corner, seed, reason) for corner in corners for seed, reason in misses(results[corner])]
+    lines += [f"- {corner}, seed {seed}: {reason}" for corner, seed, reason in listed] or ["None."]
+    lines.append("")
+    if note:
+        lines += [note, ""]
+
+    for corner in corners:
+        lines += [f"Seeds at {corner}", "-" * (len(corner) + 9), ""]
+        lines += table(("Seed", "Code", "Offset (mV)", "decision_errors", "decision_errors_static"),
+                       [(record["seed"], f"{record['code']:.0f}", f"{record['offset_signed_mv']:+.4f}",
+                         f"{record['decision_errors']:.0f}", f"{record['decision_errors_static']:.0f}")
+                        for record in results[corner]])
+    return "\n".join(lines), results, rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Summarise the channel's mismatch seeds into a record.")
+    parser.add_argument("--runs", type=Path, default=Path("build/offset_seeds"))
+    parser.add_argument("--corners", default="ff_1v98_105,tt_1v80_27")
+    parser.add_argument("--samples", type=int, default=100)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--command", required=True, help="the command that made one corner's run")
+    parser.add_argument("--model", action="append", default=[], metavar="CORNER=CSV",
+                        help="the model's offsets at a corner")
+    parser.add_argument("--note", default="")
+    parser.add_argument("--out", type=Path, default=Path("doc/offset_seeds.rst"))
+    parser.add_argument("--plot", type=Path, default=Path("doc/offset_seeds.png"))
+    args = parser.parse_args(argv)
+    try:
+        model = {}
+        for item in args.model:
+            corner, _, path = item.partition("=")
+            if not path:
+                raise RecordError(f"--model {item!r} is not CORNER=CSV")
+            model[corner] = Path(path)
+        text, results, rows = record(args.runs, args.corners.split(","), args.samples, args.seed, args.command,
+                                     model, args.note)
+    except RecordError as error:
+        print(f"offset_seeds: {error}", file=sys.stderr)
+        return 1
+    args.out.write_text(text)
+    histogram(results, args.plot)
+    for row in rows:
+        print(f"{row[0]} {row[1]}: mean {row[3]} sigma {row[4]} worst {row[5]} abs(mean)+3 sigma {row[6]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

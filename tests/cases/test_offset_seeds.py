@@ -1,0 +1,76 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[2] / "scripts" / "offset_seeds.py"
+spec = importlib.util.spec_from_file_location("offset_seeds", SCRIPT)
+offset_seeds = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(offset_seeds)
+
+
+def fake_runs(root, corner, offsets, static=None, latch=None, garble=None):
+    static = static or [0] * len(offsets)
+    latch = latch or [0] * len(offsets)
+    for index, offset in enumerate(offsets):
+        run = root / corner / "spec" / "channel" / f"{corner}_sample_{10001 + index}"
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(f"* run\n.option seed={10001 + index}\n")
+        log = (f"code = {60 + index}\noffset_signed_mv = {offset:.6e}\n"
+               f"decision_errors = {latch[index]}\ndecision_errors_static = {static[index]}\n")
+        if garble == index:
+            log = log.replace(f"{offset:.6e}", "nan")
+        (run / "run.log").write_text(log)
+
+
+def fake_model(path, offsets):
+    path.write_text("seed,code,offset_mv\n" + "".join(f"{i},64,{value}\n" for i, value in enumerate(offsets)))
+    return path
+
+
+def test_known_spread(tmp_path):
+    fake_runs(tmp_path, "ff", [0.1, -0.1, 0.3], static=[0, 1, 0])
+    model = {"ff": fake_model(tmp_path / "model.csv", [0.0, 0.2])}
+    text, results, rows = offset_seeds.record(tmp_path, ["ff"], 3, 1, "cmd", model)
+    channel, modelled = rows
+    assert channel[3:7] == ("+0.1000", "0.2000", "+0.3000", "0.7000")
+    assert channel[7] == 1 and channel[8] == 1 and channel[9] == 0
+    assert modelled[3:6] == ("+0.1000", "0.1414", "+0.2000")
+    assert "seed 10002: 1 wrong decisions" in text
+    assert "seed 10003: offset beyond the 0.15 mV floor" in text
+
+
+def test_worst_is_largest_magnitude_in_either_order():
+    assert offset_seeds.spread([0.1, -0.4, 0.3])[2] == -0.4
+    assert offset_seeds.spread([0.3, -0.4, 0.1])[2] == -0.4
+    assert offset_seeds.spread([-0.2, 0.5])[2] == 0.5
+    assert offset_seeds.spread([0.5, -0.2])[2] == 0.5
+
+
+def test_headline_miss_named(tmp_path):
+    fake_runs(tmp_path, "tt", [0.7, 0.0])
+    model = {"tt": fake_model(tmp_path / "model.csv", [0.0, 0.1])}
+    text, _, _ = offset_seeds.record(tmp_path, ["tt"], 2, 1, "cmd", model)
+    assert "seed 10001: offset beyond 0.6 mV" in text
+
+
+def test_missing_run_fails(tmp_path):
+    fake_runs(tmp_path, "ff", [0.1, 0.2])
+    model = {"ff": fake_model(tmp_path / "model.csv", [0.0, 0.1])}
+    with pytest.raises(offset_seeds.RecordError):
+        offset_seeds.record(tmp_path, ["ff"], 3, 1, "cmd", model)
+
+
+def test_garbled_figure_fails(tmp_path):
+    fake_runs(tmp_path, "ff", [0.1, 0.2, 0.0], garble=1)
+    model = {"ff": fake_model(tmp_path / "model.csv", [0.0, 0.1])}
+    with pytest.raises(offset_seeds.RecordError):
+        offset_seeds.record(tmp_path, ["ff"], 3, 1, "cmd", model)
+
+
+def test_missing_model_fails(tmp_path):
+    fake_runs(tmp_path, "ff", [0.1, 0.2])
+    with pytest.raises(offset_seeds.RecordError):
+        offset_seeds.record(tmp_path, ["ff"], 2, 1, "cmd", {})
+    with pytest.raises(offset_seeds.RecordError):
+        offset_seeds.record(tmp_path, ["ff"], 2, 1, "cmd", {"ff": tmp_path / "absent.csv"})
