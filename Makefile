@@ -94,6 +94,13 @@ offset-seeds: cosim layout-gds
 	  --command "signoff sim $(CONFIG) channel --corner CORNER --samples $(OFFSET_SEEDS) --seed 1 -j JOBS --out build/offset_seeds/CORNER" \
 	  --out doc/offset_seeds.rst --plot doc/offset_seeds.png
 
+# CI TIME
+# After .ci/run, the CPU table of its benches from the same build folder.
+CI_RUN ?= the last CI run
+.PHONY: cpu-table
+cpu-table:
+	$(PYTHON) scripts/cpu_table.py --build build --run "$(CI_RUN)" --out doc/ci_time.rst
+
 clean:
 	rm -rf build
 
