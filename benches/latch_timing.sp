@@ -1,4 +1,4 @@
-latch timing and kickback
+latch timing, offset and kickback
 .include ../ip/latch.spice
 
 * SUPPLIES
@@ -6,21 +6,32 @@ vdd vdd 0 {vdd}
 vdd_latch vdd_l 0 {vdd}
 
 * CLOCK
-* 1 MHz with 100 ps edges through 100 Ohm, rising through 50 % at 1, 2 and 3 us
+* 1 MHz with 100 ps edges through 100 Ohm, rising through 50 % at 1, 2, 3 us and on
 vclk clk_src 0 pulse(0 {vdd} 0.99995u 100p 100p 499.9n 1u)
 rclk clk_src clk 100
 cw_clk clk 0 5f
 
-* INPUTS
-* OUT in the decide phase is the open-loop output stage loaded by Rf to the parked input and its
-* 1 pF pin load. Cf is left out, so the kickback on OUT reads high. VREF comes from a 300 Ohm
-* source with its tap's wire load.
-* The difference is -1, +1 and -1 mV at the three strobes and changes 400 ns before each.
-vout out_src 0 pwl(0 0.999 1.6u 0.999 1.61u 1.001 2.6u 1.001 2.61u 0.999)
-rout out_src out 40k
-cout out 0 1p
+* OUT IN THE DECIDE PHASE
+* The open-loop op-amp with Rf, Cf to the parked input and the 1 pF pin load, taken from an AC run of
+* the extracted core in the decide phase at code 64: 33 to 37 kOhm at 10 kHz and 2.5 to 2.7 pF from
+* 100 MHz to 1 GHz over the three corners.
+* Strobes 1 to 3 see -1, +1 and -1 mV. From strobe 4 a staircase runs up from -64 mV to +64 mV and
+* back down, 0.5 mV a step within 8 mV of zero and 8 mV outside. Each level is set 0.6 us after the
+* previous strobe's rising edge with a 10 ns ramp, so it has settled to within 2 % of its step when
+* the next strobe comes.
+.param t_stair=3.6u
+bstep out_src 0 v = 1.0 + 1e-3*(time < t_stair ? ((time > 1.6u && time < 2.6u) ? 1 : -1) :
++ (min(23, min(stair_index(time) - 23, 70 - stair_index(time))) > 0 ? 1 : -1)
++ * step_mv(abs(min(23, min(stair_index(time) - 23, 70 - stair_index(time))))))
+.func stair_index(t) { max(0, min(93, floor((t - t_stair)/1u) - 1 + min(1, 100*((t - t_stair)/1u - floor((t - t_stair)/1u))))) }
+.func step_mv(x) { x <= 16 ? 0.5*x : 8*(x - 15) }
+rout out_src out 36k
+cout out 0 2.6p
+
+* VREF
+* the reference pin's 200 Ohm source and its tap's wire load
 vvref vref_src 0 1.0
-rvref vref_src vref 300
+rvref vref_src vref 200
 cw_vref vref 0 50f
 
 * DEVICE UNDER TEST
@@ -28,33 +39,109 @@ xdut vdd_l 0 out vref clk q latch
 * input of the kit buffer that takes q to the controller
 cload q 0 5f
 
-.tran 0.1n 4u
+* The default reltol leaves millivolts of numerical error in the decision, which read as a random
+* offset of several mV near the threshold. 1e-5 gives a clean threshold.
+.option reltol=1e-5
 
-* DECISIONS
+* probe only: the first of the two SR latch inputs to fall marks the decision
+bresolved resolved 0 v = min(v(xdut.setb), v(xdut.rstb))
+
+.control
+save v(vdd) v(clk) v(q) v(out) v(out_src) v(vref) v(vref_src) v(resolved) i(vdd_latch)
+tran 0.5n 98u 0 2n
+let half = mean(v(vdd))/2
+
+* CHECK STROBES
 * q is read at the end of each precharge phase, so the SR latch must also have held it
-.meas tran q1 find v(q) at=1.95u
-.meas tran q2 find v(q) at=2.95u
-.meas tran q3 find v(q) at=3.95u
-.meas tran latch_errors param='(q1 > vdd/2 ? 1 : 0) + (q2 < vdd/2 ? 1 : 0) + (q3 > vdd/2 ? 1 : 0)'
+meas tran q1 find v(q) at=1.95u
+meas tran q2 find v(q) at=2.95u
+meas tran q3 find v(q) at=3.95u
+let latch_errors = (q1 gt half) + (q2 lt half) + (q3 gt half)
 
-* DELAY
-.meas tran delay_rise trig v(clk) val={vdd/2} td=1.9u rise=1 targ v(q) val={vdd/2} td=1.9u rise=1
-.meas tran delay_fall trig v(clk) val={vdd/2} td=2.9u rise=1 targ v(q) val={vdd/2} td=2.9u fall=1
-.meas tran latch_delay_ns param='max(delay_rise, delay_fall)*1e9'
+* RESOLVING DELAY
+* clock at half supply to the first SR latch input at half supply, whichever way the latch decides
+meas tran delay_1 trig v(clk) val=$&half rise=1 targ v(resolved) val=$&half fall=1
+meas tran delay_2 trig v(clk) val=$&half rise=2 targ v(resolved) val=$&half fall=2
+meas tran delay_3 trig v(clk) val=$&half rise=3 targ v(resolved) val=$&half fall=3
+let latch_delay_ns = max(max(delay_1, delay_2), delay_3)*1e9
 
 * KICKBACK
-* windows around each strobe and precharge, clear of the input steps
-.meas tran kick_out_1 max par('abs(v(out)-v(out_src))') from=0.98u to=1.55u
-.meas tran kick_out_2 max par('abs(v(out)-v(out_src))') from=1.98u to=2.55u
-.meas tran kick_out_3 max par('abs(v(out)-v(out_src))') from=2.98u to=3.55u
-.meas tran kick_vref_1 max par('abs(v(vref)-v(vref_src))') from=0.98u to=1.55u
-.meas tran kick_vref_2 max par('abs(v(vref)-v(vref_src))') from=1.98u to=2.55u
-.meas tran kick_vref_3 max par('abs(v(vref)-v(vref_src))') from=2.98u to=3.55u
-.meas tran kick_inp_mv param='max(max(kick_out_1, kick_out_2), kick_out_3)*1e3'
-.meas tran kick_inn_mv param='max(max(kick_vref_1, kick_vref_2), kick_vref_3)*1e3'
+* peak departure of each input from its own source, strobe edge to 200 ns after, check strobes only
+let departure_out = abs(v(out) - v(out_src))
+let departure_vref = abs(v(vref) - v(vref_src))
+let kick_inp = 0
+let kick_inn = 0
+let strobe = 1
+while strobe le 3
+  let t_from = strobe*1e-6 - 20e-9
+  let t_to = strobe*1e-6 + 200e-9
+  meas tran kick_out max departure_out from=$&t_from to=$&t_to
+  meas tran kick_vref max departure_vref from=$&t_from to=$&t_to
+  let kick_inp = max(kick_inp, kick_out)
+  let kick_inn = max(kick_inn, kick_vref)
+  let strobe = strobe + 1
+end
+let kick_inp_mv = kick_inp*1e3
+let kick_inn_mv = kick_inn*1e3
+
+* STAIRCASE
+* The threshold of each sweep is the midpoint between the last level read on one side and the first
+* read on the other. A latch whose threshold lies beyond the staircase is given the end level.
+let level_last = -64
+let q_last = 0
+let threshold_up = 64
+let threshold_down = -64
+let found_up = 0
+let found_down = 0
+let index = 0
+while index le 93
+  let x = min(23, min(index - 23, 70 - index))
+  let x_abs = abs(x)
+  let level = 8*(x_abs - 15)
+  if x_abs le 16
+    let level = 0.5*x_abs
+  end
+  if x lt 0
+    let level = -level
+  end
+  let t_read = (index + 4)*1e-6 + 0.95e-6
+  meas tran q_read find v(q) at=$&t_read
+  if index lt 47
+    if found_up eq 0
+      if q_read gt half
+        if index gt 0
+          let threshold_up = (level + level_last)/2
+        else
+          let threshold_up = -64
+        end
+        let found_up = 1
+      end
+    end
+  else
+    if found_down eq 0
+      if q_read lt half
+        if index gt 47
+          let threshold_down = (level + level_last)/2
+        else
+          let threshold_down = 64
+        end
+        let found_down = 1
+      end
+    end
+  end
+  let level_last = level
+  let index = index + 1
+end
+let latch_offset_up_mv = threshold_up
+let latch_offset_down_mv = threshold_down
+let latch_offset_mv = max(abs(threshold_up), abs(threshold_down))
+let latch_hysteresis_mv = threshold_up - threshold_down
 
 * IDLE CURRENT
-.meas tran idle_avg avg i(vdd_latch) from=3.7u to=3.95u
-.meas tran latch_idle_na param='abs(idle_avg)*1e9'
+meas tran idle_avg avg i(vdd_latch) from=97.7u to=97.95u
+let latch_idle_na = abs(idle_avg)*1e9
 
+print latch_errors latch_delay_ns kick_inp_mv kick_inn_mv
+print latch_offset_up_mv latch_offset_down_mv latch_offset_mv latch_hysteresis_mv latch_idle_na
+.endc
 .end
