@@ -12,9 +12,10 @@ rclk clk_src clk 100
 cw_clk clk 0 5f
 
 * OUT IN THE DECIDE PHASE
-* The open-loop op-amp with Rf, Cf to the parked input and the 1 pF pin load, taken from an AC run of
-* the extracted core in the decide phase at code 64: 33 to 37 kOhm at 10 kHz and 2.5 to 2.7 pF from
-* 100 MHz to 1 GHz over the three corners.
+* The open-loop op-amp with Rf, Cf to the parked input and the 1 pF pin load, from an AC run of the
+* extracted core in the decide phase at code 64: 33 to 37 kOhm at 10 kHz, and 2.62, 2.55 and 2.47 pF
+* at 1 GHz at ss_1v62_m40, tt_1v80_27 and ff_1v98_105. Part of it is Cf, so a kit MIM carries a part
+* that follows the capacitor corner the same way.
 * Strobes 1 to 3 see -1, +1 and -1 mV. From strobe 4 a staircase runs up from -64 mV to +64 mV and
 * back down, 0.5 mV a step within 8 mV of zero and 8 mV outside. Each level is set 0.6 us after the
 * previous strobe's rising edge with a 10 ns ramp, so it has settled to within 2 % of its step when
@@ -26,7 +27,8 @@ bstep out_src 0 v = 1.0 + 1e-3*(time < t_stair ? ((time > 1.6u && time < 2.6u) ?
 .func stair_index(t) { max(0, min(93, floor((t - t_stair)/1u) - 1 + min(1, 100*((t - t_stair)/1u - floor((t - t_stair)/1u))))) }
 .func step_mv(x) { x <= 16 ? 0.5*x : 8*(x - 15) }
 rout out_src out 36k
-cout out 0 2.6p
+cout out 0 1.55p
+xcout out 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * VREF
 * the reference pin's 200 Ohm source and its tap's wire load
