@@ -18,8 +18,8 @@ cw_clk clk 0 5f
 * that follows the capacitor corner the same way.
 * Strobes 1 to 3 see -1, +1 and -1 mV. From strobe 4 a staircase runs up from -64 mV to +64 mV and
 * back down, 0.5 mV a step within 8 mV of zero and 8 mV outside. Each level is set 0.6 us after the
-* previous strobe's rising edge with a 10 ns ramp, so it has settled to within 2 % of its step when
-* the next strobe comes.
+* previous strobe's rising edge with a 10 ns ramp (the jump to the first level is a step), so it has
+* settled to within 2 % of its step when the next strobe comes.
 .param t_stair=3.6u
 bstep out_src 0 v = 1.0 + 1e-3*(time < t_stair ? ((time > 1.6u && time < 2.6u) ? 1 : -1) :
 + (min(23, min(stair_index(time) - 23, 70 - stair_index(time))) > 0 ? 1 : -1)
@@ -54,7 +54,8 @@ tran 0.5n 98u 0 2n
 let half = mean(v(vdd))/2
 
 * CHECK STROBES
-* q is read at the end of each precharge phase, so the SR latch must also have held it
+* q is read at the end of each precharge phase, so the SR latch must also have held it. With mismatch,
+* a latch whose threshold lies beyond 1 mV misreads one or two of these.
 meas tran q1 find v(q) at=1.95u
 meas tran q2 find v(q) at=2.95u
 meas tran q3 find v(q) at=3.95u
