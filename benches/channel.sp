@@ -1,4 +1,4 @@
-* channel: whole channel with its controller through reset, calibration, a dark plateau, a ramp and 15 uA
+* channel: whole channel with its controller through reset, calibration and plateaus at 0, 7.5 and 15 uA
 .include ../ip/ermtrimtia.spice
 .include ../ip/sarctl.spice
 
@@ -16,25 +16,29 @@ ibias vdd ibias 5u
 * CLOCK, 1 MHz, AND RESET
 vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 rclk clk_src clk 100
-vrst rst_src 0 pwl(0 0 4.25u 0 4.252u {vdd})
+vrst rst_src 0 pwl(0 0 1.25u 0 1.252u {vdd})
 rrst rst_src rst_n 1k
 
 * PHOTODIODE, 2 PF, CATHODE AT VDD
-* iph_cal flows until calibration is over, then dark, a ramp, and 15 uA
-iph vdd in pwl(0 {iph_cal} 15u {iph_cal} 15.1u 0 18u 0 22u 15u 26u 15u)
+* iph_cal flows until just after DONE, then dark, 7.5 uA and 15 uA
+iph vdd in pwl(0 {iph_cal} 11.1u {iph_cal} 11.2u 0 14u 0 14.1u 7.5u 17u 7.5u 17.1u 15u 20u 15u)
 cpd in vdd 2p
 
 * CONTROLLER AND CHANNEL
 xctl vdd vss clk rst_n cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en done sarctl
-xdut vdd vss in out vref ibias clk cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en ermtrimtia
+xdut vdd vss in out vref ibias clk cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en
++ ermtrimtia
 cload out 0 1p
 * sets the SR latch's power-up state, latch_start 1 (high) or 0 (low), before the reset is released
 iforce vss xdut.xlatch.q pwl(0 0 0.2u 0 0.201u {(2*latch_start-1)*100u} 0.22u {(2*latch_start-1)*100u} 0.221u 0)
 
 .control
-save v(vdd) v(vref) v(in) v(out) v(rst_n) v(done) v(dec) v(ug) v(xdut.inn) v(xdut.ug_sw) v(xdut.strobe)
-+ v(xdut.xlatch.setb) v(xdut.xlatch.rstb) v(cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) i(vsup)
-tran 10n 26u
+* The sink gate is read by its name in the extracted core, which is flat.
+save v(vdd) v(vref) v(in) v(out) v(rst_n) v(done) v(dec) v(cmp) i(vsup)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
++ v(xdut.inn) v(xdut.ug_sw) v(xdut.dec_sw) v(xdut.strobe) v(xdut.xlatch.setb) v(xdut.xlatch.rstb)
++ v(xdut.code0_dac) v(xdut.code5_dac) v(xdut.xcore.xamp_nsink)
+tran 10n 20u
 let half = v(vdd)[0]/2
 
 * CALIBRATION TIME
@@ -42,36 +46,89 @@ meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let cal_time_us = (t_done - t_release)*1e6
 
-* UNTRIMMED OFFSET, END OF THE FIRST UNITY-GAIN PHASE
-meas tran t_first_decide when v(dec)=$&half rise=1
-let untrimmed_at = t_first_decide - 5n
-meas tran untrimmed find v(xdut.inn) at=$&untrimmed_at
-meas tran vref_untrimmed find v(vref) at=$&untrimmed_at
-let offset_untrimmed_mv = 1000*abs(untrimmed - vref_untrimmed)
+* UNITY-GAIN PHASES
+* A phase ends where DEC rises, and the last one, at the final code, where DONE rises.
+let ug_code = vector(8)
+let ug_offset_mv = vector(8)
+let ug_nsink_v = vector(8)
+let phase = 0
+while phase < 8
+  if phase < 7
+    let dec_edge = phase + 1
+    meas tran t_phase_end when v(dec)=$&half rise=$&dec_edge
+  else
+    let t_phase_end = t_done
+  end
+  let t_read = t_phase_end - 5n
+  meas tran inn_end find v(xdut.inn) at=$&t_read
+  meas tran vref_end find v(vref) at=$&t_read
+  meas tran nsink_end find v(xdut.xcore.xamp_nsink) at=$&t_read
+  let value = 0
+  let weight = 1
+  foreach bit code0 code1 code2 code3 code4 code5 code6
+    meas tran level find v($bit) at=$&t_read
+    if level > half
+      let value = value + weight
+    end
+    let weight = 2*weight
+  end
+  let ug_code[phase] = value
+  let ug_offset_mv[phase] = 1000*(inn_end - vref_end)
+  let ug_nsink_v[phase] = nsink_end
+  let offset_now = ug_offset_mv[phase]
+  echo "unity-gain phase $&phase: code $&value, V(inn) - V(vref) $&offset_now mV, V(nsink) $&nsink_end V"
+  let phase = phase + 1
+end
+let offset_untrimmed_mv = abs(ug_offset_mv[0])
 
 * DARK PLATEAU: OFFSET AND SUPPLY CURRENT
-meas tran dark_in avg v(in) from=16u to=18u
-meas tran dark_vref avg v(vref) from=16u to=18u
-meas tran dark_out avg v(out) from=16u to=18u
-meas tran supply avg i(vsup) from=16u to=18u
+meas tran dark_in avg v(in) from=12u to=14u
+meas tran dark_vref avg v(vref) from=12u to=14u
+meas tran dark_out avg v(out) from=12u to=14u
+meas tran dark_out_early avg v(out) from=12u to=13u
+meas tran dark_out_late avg v(out) from=13u to=14u
+meas tran supply avg i(vsup) from=12u to=14u
 let offset_mv = 1000*abs(dark_in - dark_vref)
 let offset_signed_mv = 1000*(dark_in - dark_vref)
 let idd_ua = -supply*1e6
+let dark_settling_mv = 1000*(dark_out_late - dark_out_early)
+
+* 7.5 UA PLATEAU
+meas tran out_mid_v avg v(out) from=15u to=17u
+meas tran mid_out_early avg v(out) from=15u to=16u
+meas tran mid_out_late avg v(out) from=16u to=17u
+let iph_mid_ua = 7.5
+let mid_settling_mv = 1000*(mid_out_late - mid_out_early)
 
 * 15 UA PLATEAU: TRANSIMPEDANCE
-meas tran light_out avg v(out) from=24u to=26u
+meas tran light_out avg v(out) from=18u to=20u
+meas tran light_out_early avg v(out) from=18u to=19u
+meas tran light_out_late avg v(out) from=19u to=20u
 let tz_kohm = (dark_out - light_out)/15e-6/1e3
+let light_settling_mv = 1000*(light_out_late - light_out_early)
 
 * FINAL CODE
 let code = 0
 let weight = 1
 foreach bit code0 code1 code2 code3 code4 code5 code6
-  meas tran level find v($bit) at=25u
+  meas tran level find v($bit) at=19.5u
   if level > half
     let code = code + weight
   end
   let weight = 2*weight
 end
+
+* TRIM STEP AND BIAS MEMORY
+* The step is the least-squares slope of the unity-gain offsets against their codes. Their largest
+* distance from that line is the op-amp's memory of earlier decide phases, plus the DAC's own error.
+let code_mean = mean(ug_code)
+let offset_mean = mean(ug_offset_mv)
+let step_mv = mean((ug_code - code_mean)*(ug_offset_mv - offset_mean))/mean((ug_code - code_mean)*(ug_code - code_mean))
+let ug_line_error = ug_offset_mv - offset_mean - step_mv*(ug_code - code_mean)
+let ug_memory_mv = vecmax(abs(ug_line_error))
+let nsink_spread_mv = 1000*(vecmax(ug_nsink_v) - vecmin(ug_nsink_v))
+let ug_final_offset_mv = ug_offset_mv[7]
+echo "step_mv is the least-squares slope of the eight unity-gain offsets (V(inn) - V(vref)) against their codes"
 
 * PHASE TIMING: LATCH RESOLVED TO S_UG GATE CROSSING, BITS 6 AND 0
 let resolved = (v(xdut.xlatch.setb) + v(xdut.xlatch.rstb) - abs(v(xdut.xlatch.setb) - v(xdut.xlatch.rstb)))/2
@@ -82,30 +139,74 @@ meas tran t_ug_bit0 when v(xdut.ug_sw)=$&half rise=8
 let ug_after_latch_bit6_ns = (t_ug_bit6 - t_resolved_bit6)*1e9
 let ug_after_latch_bit0_ns = (t_ug_bit0 - t_resolved_bit0)*1e9
 
-* DECISIONS: CMP AGAINST THE SIGN OF OUT - VREF AT EACH OF THE SEVEN STROBES
+* SWITCH ORDER AND CODE TIMING
+* Decide phase of bit 6: S_ref closes, then S_ug opens. Next unity-gain phase: S_ug closes, S_ref
+* opens, and the decision sets bit 5.
+meas tran t_ref_close when v(xdut.dec_sw)=$&half rise=1
+meas tran t_ug_open when v(xdut.ug_sw)=$&half fall=1
+meas tran t_ref_open when v(xdut.dec_sw)=$&half fall=1
+meas tran t_code5 when v(xdut.code5_dac)=$&half rise=1
+let ref_before_ug_open_ns = (t_ug_open - t_ref_close)*1e9
+let ug_before_ref_open_ns = (t_ref_open - t_ug_bit6)*1e9
+let code_after_ref_open_ns = (t_code5 - t_ref_open)*1e9
+
+* DECISIONS
+* decision_errors counts CMP against the sign of OUT - VREF at the strobe (the latch), and
+* decision_errors_opamp OUT at the strobe against the static residual (the op-amp). The static
+* residual is the final offset moved by the code difference times the step, less the half step
+* that flows in the decide phase; above zero, CMP must be high and clear the bit.
 let decision_errors = 0
+let decision_errors_opamp = 0
+let decision_errors_static = 0
+let static_residual_mv = vector(7)
+let out_at_strobe_mv = vector(7)
 let strobe = 1
 while strobe < 8
+  let trial = strobe - 1
   meas tran t_strobe when v(xdut.strobe)=$&half rise=$&strobe
   meas tran out_at_strobe find v(out) at=$&t_strobe
   meas tran vref_at_strobe find v(vref) at=$&t_strobe
   let t_registered = t_strobe + 400n
   meas tran cmp_registered find v(cmp) at=$&t_registered
-  let agreement = (out_at_strobe gt vref_at_strobe) + (cmp_registered gt half)
-  if agreement = 1
+  let t_trial = t_strobe - 5n
+  let trial_code = 0
+  let weight = 1
+  foreach bit code0 code1 code2 code3 code4 code5 code6
+    meas tran level find v($bit) at=$&t_trial
+    if level > half
+      let trial_code = trial_code + weight
+    end
+    let weight = 2*weight
+  end
+  let residual = offset_signed_mv + (trial_code - code)*step_mv - step_mv/2
+  let out_high = out_at_strobe gt vref_at_strobe
+  let cmp_high = cmp_registered gt half
+  let static_high = residual gt 0
+  if out_high + cmp_high = 1
     let decision_errors = decision_errors + 1
   end
-  if strobe = 1
-    let out_minus_vref_bit6_mv = 1000*(out_at_strobe - vref_at_strobe)
+  if out_high + static_high = 1
+    let decision_errors_opamp = decision_errors_opamp + 1
   end
-  if strobe = 7
-    let out_minus_vref_bit0_mv = 1000*(out_at_strobe - vref_at_strobe)
+  if cmp_high + static_high = 1
+    let decision_errors_static = decision_errors_static + 1
   end
+  let static_residual_mv[trial] = residual
+  let out_at_strobe_mv[trial] = 1000*(out_at_strobe - vref_at_strobe)
+  let out_now = out_at_strobe_mv[trial]
+  echo "decision $&strobe: code $&trial_code, static residual $&residual mV, OUT - VREF $&out_now mV, CMP $&cmp_high"
   let strobe = strobe + 1
 end
+let out_minus_vref_bit6_mv = out_at_strobe_mv[0]
+let out_minus_vref_bit0_mv = out_at_strobe_mv[6]
+let static_margin_mv = vecmin(abs(static_residual_mv))
 
 print cal_time_us offset_untrimmed_mv offset_mv offset_signed_mv idd_ua tz_kohm code
-print decision_errors out_minus_vref_bit6_mv out_minus_vref_bit0_mv
-print ug_after_latch_bit6_ns ug_after_latch_bit0_ns
+print out_mid_v iph_mid_ua dark_settling_mv mid_settling_mv light_settling_mv
+print step_mv ug_memory_mv ug_final_offset_mv nsink_spread_mv
+print decision_errors decision_errors_opamp decision_errors_static static_margin_mv
+print out_minus_vref_bit6_mv out_minus_vref_bit0_mv
+print ug_after_latch_bit6_ns ug_after_latch_bit0_ns ref_before_ug_open_ns ug_before_ref_open_ns
+print code_after_ref_open_ns
 .endc
 .end
