@@ -25,8 +25,8 @@ iph vdd in pwl(0 {iph_cal} 11.1u {iph_cal} 11.2u 0 14u 0 14.1u 7.5u 17u 7.5u 17.
 cpd in vdd 2p
 
 * CONTROLLER AND CHANNEL
-xctl vdd vss clk rst_n cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en done sarctl
-xdut vdd vss in out vref ibias clk cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en
+xctl vdd vss clk clk_late rst_n cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en done sarctl
+xdut vdd vss in out vref ibias clk clk_late cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en
 + ermtrimtia
 cload out 0 1p
 * sets the SR latch's power-up state, latch_start 1 (high) or 0 (low), before the reset is released
@@ -34,7 +34,7 @@ iforce vss xdut.xlatch.q pwl(0 0 0.2u 0 0.201u {(2*latch_start-1)*100u} 0.22u {(
 
 .control
 * The sink gate is read by its name in the extracted core, which is flat.
-save v(vdd) v(vref) v(in) v(out) v(rst_n) v(done) v(dec) v(cmp) i(vsup)
+save v(vdd) v(vref) v(in) v(out) v(clk) v(clk_late) v(rst_n) v(done) v(dec) v(cmp) i(vsup)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.inn) v(xdut.ug_sw) v(xdut.dec_sw) v(xdut.strobe) v(xdut.xlatch.setb) v(xdut.xlatch.rstb)
 + v(xdut.code0_dac) v(xdut.code5_dac) v(xdut.xcore.xamp_nsink)
@@ -121,6 +121,7 @@ end
 * TRIM STEP AND BIAS MEMORY
 * The step is the least-squares slope of the unity-gain offsets against their codes. Their largest
 * distance from that line is the op-amp's memory of earlier decide phases, plus the DAC's own error.
+* Where a code recurs, the spread of its readings is the memory alone.
 let code_mean = mean(ug_code)
 let offset_mean = mean(ug_offset_mv)
 let step_mv = mean((ug_code - code_mean)*(ug_offset_mv - offset_mean))/mean((ug_code - code_mean)*(ug_code - code_mean))
@@ -128,6 +129,21 @@ let ug_line_error = ug_offset_mv - offset_mean - step_mv*(ug_code - code_mean)
 let ug_memory_mv = vecmax(abs(ug_line_error))
 let nsink_spread_mv = 1000*(vecmax(ug_nsink_v) - vecmin(ug_nsink_v))
 let ug_final_offset_mv = ug_offset_mv[7]
+let ug_same_code_mv = 0
+let first = 0
+while first < 8
+  let second = first + 1
+  while second < 8
+    if ug_code[first] = ug_code[second]
+      let history = abs(ug_offset_mv[first] - ug_offset_mv[second])
+      if history gt ug_same_code_mv
+        let ug_same_code_mv = history
+      end
+    end
+    let second = second + 1
+  end
+  let first = first + 1
+end
 echo "step_mv is the least-squares slope of the eight unity-gain offsets (V(inn) - V(vref)) against their codes"
 
 * PHASE TIMING: LATCH RESOLVED TO S_UG GATE CROSSING, BITS 6 AND 0
@@ -141,14 +157,17 @@ let ug_after_latch_bit0_ns = (t_ug_bit0 - t_resolved_bit0)*1e9
 
 * SWITCH ORDER AND CODE TIMING
 * Decide phase of bit 6: S_ref closes, then S_ug opens. Next unity-gain phase: S_ug closes, S_ref
-* opens, and the decision sets bit 5.
+* opens, and the decision sets bit 5 on clk_late.
 meas tran t_ref_close when v(xdut.dec_sw)=$&half rise=1
 meas tran t_ug_open when v(xdut.ug_sw)=$&half fall=1
 meas tran t_ref_open when v(xdut.dec_sw)=$&half fall=1
 meas tran t_code5 when v(xdut.code5_dac)=$&half rise=1
+meas tran t_clk when v(clk)=$&half rise=4 td=$&t_release
+meas tran t_clk_late when v(clk_late)=$&half rise=1 td=$&t_clk
 let ref_before_ug_open_ns = (t_ug_open - t_ref_close)*1e9
 let ug_before_ref_open_ns = (t_ref_open - t_ug_bit6)*1e9
 let code_after_ref_open_ns = (t_code5 - t_ref_open)*1e9
+let clk_late_delay_ns = (t_clk_late - t_clk)*1e9
 
 * DECISIONS
 * decision_errors counts CMP against the sign of OUT - VREF at the strobe (the latch), and
@@ -158,6 +177,7 @@ let code_after_ref_open_ns = (t_code5 - t_ref_open)*1e9
 let decision_errors = 0
 let decision_errors_opamp = 0
 let decision_errors_static = 0
+let cmp_after_clk_ns = 0
 let static_residual_mv = vector(7)
 let out_at_strobe_mv = vector(7)
 let strobe = 1
@@ -191,6 +211,17 @@ while strobe < 8
   if cmp_high + static_high = 1
     let decision_errors_static = decision_errors_static + 1
   end
+  let t_before = t_strobe - 5n
+  meas tran cmp_before find v(cmp) at=$&t_before
+  if (cmp_before gt half) + cmp_high = 1
+    let t_edge_search = t_strobe - 20n
+    meas tran t_edge when v(clk)=$&half rise=1 td=$&t_edge_search
+    meas tran t_cmp when v(cmp)=$&half cross=1 td=$&t_strobe
+    let cmp_delay = (t_cmp - t_edge)*1e9
+    if cmp_delay gt cmp_after_clk_ns
+      let cmp_after_clk_ns = cmp_delay
+    end
+  end
   let static_residual_mv[trial] = residual
   let out_at_strobe_mv[trial] = 1000*(out_at_strobe - vref_at_strobe)
   let out_now = out_at_strobe_mv[trial]
@@ -200,13 +231,14 @@ end
 let out_minus_vref_bit6_mv = out_at_strobe_mv[0]
 let out_minus_vref_bit0_mv = out_at_strobe_mv[6]
 let static_margin_mv = vecmin(abs(static_residual_mv))
+let cmp_before_clk_late_ns = clk_late_delay_ns - cmp_after_clk_ns
 
 print cal_time_us offset_untrimmed_mv offset_mv offset_signed_mv idd_ua tz_kohm code
 print out_mid_v iph_mid_ua dark_settling_mv mid_settling_mv light_settling_mv
-print step_mv ug_memory_mv ug_final_offset_mv nsink_spread_mv
+print step_mv ug_memory_mv ug_same_code_mv ug_final_offset_mv nsink_spread_mv
 print decision_errors decision_errors_opamp decision_errors_static static_margin_mv
 print out_minus_vref_bit6_mv out_minus_vref_bit0_mv
 print ug_after_latch_bit6_ns ug_after_latch_bit0_ns ref_before_ug_open_ns ug_before_ref_open_ns
-print code_after_ref_open_ns
+print code_after_ref_open_ns clk_late_delay_ns cmp_after_clk_ns cmp_before_clk_late_ns
 .endc
 .end

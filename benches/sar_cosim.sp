@@ -7,6 +7,15 @@ vsupply vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 1u 1n 1n 499n 1u)
 xclock clock_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
+* LATE CLOCK
+* The top delays CLK by eighteen kit delay gates, 5 to 7 ns. A 6 ns digital delay stands in for them.
+alate_input [clk] [clk_early_logic] late_input
+alate_delay clk_early_logic clk_late_logic late_delay
+alate_output [clk_late_logic] [clk_late] late_output
+.model late_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model late_delay d_buffer rise_delay=6n fall_delay=6n
+.model late_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p
+
 * RESET
 * Nine calibrations run in slots of 13 us, each released 1.25 us into its slot.
 * The last one is reset again in the middle of its search at 111.25 us.
@@ -19,7 +28,7 @@ vreset reset_source 0 pwl(0 0  1.25u 0 1.251u {vdd}
 xreset reset_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * CONTROLLER
-xcontroller vdd 0 clk rst_n cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en done sarctl
+xcontroller vdd 0 clk clk_late rst_n cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en done sarctl
 
 * COMPARATOR STAND-IN
 * The decision is high when the code read back from the outputs is above the
@@ -101,8 +110,12 @@ xcomparator latch_edge 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
 .meas tran ug_rise_delay trig v(clk) val={vdd/2} rise=1 td=5.5u targ v(ug) val={vdd/2} rise=1 td=5.5u
 .meas tran ug_fall_delay trig v(clk) val={vdd/2} fall=1 td=5.5u targ v(ug) val={vdd/2} fall=1 td=5.5u
 .meas tran strobe_en_delay trig v(clk) val={vdd/2} fall=1 td=4u targ v(strobe_en) val={vdd/2} rise=1 td=4u
+.meas tran code_delay trig v(clk) val={vdd/2} rise=1 td=4.9u targ v(code5) val={vdd/2} rise=1 td=4.9u
+.meas tran cmp_delay trig v(clk) val={vdd/2} rise=1 td=4.9u targ v(cmp) val={vdd/2} cross=1 td=4.9u
 .meas tran ug_rise_ns     param='ug_rise_delay * 1e9'
 .meas tran ug_fall_ns     param='ug_fall_delay * 1e9'
 .meas tran strobe_en_ns   param='strobe_en_delay * 1e9'
+.meas tran code_ns        param='code_delay * 1e9'
+.meas tran cmp_ns         param='cmp_delay * 1e9'
 
 .end

@@ -7,5 +7,5 @@ xbstrobe vss vss vss vdd vdd strobe_en sky130_fd_sc_hd__buf_1
 xbclk vss vss vss vdd vdd clk sky130_fd_sc_hd__buf_1
 xblow vss vss vss vdd vdd code_low sky130_fd_sc_hd__buf_2
 xbhigh vdd vss vss vdd vdd code_high sky130_fd_sc_hd__buf_1
-xtop vdd vss in out vref ibias clk cmp code_low code_low code_low code_low code_low code_low code_high ug dec cal strobe_en ermtrimtia
+xtop vdd vss in out vref ibias clk clk_late cmp code_low code_low code_low code_low code_low code_low code_high ug dec cal strobe_en ermtrimtia
 .ends top_normal

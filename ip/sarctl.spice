@@ -1,18 +1,18 @@
-.subckt sarctl vdd vss clk rst_n cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en done
+.subckt sarctl vdd vss clk clk_late rst_n cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en done
 
 * INPUT BRIDGES
 * Bridge and d_cosim delays are fixed at every corner. They stand for an input
 * stage and a clock-to-output at tt, so the slow corner's timing of UG against
 * the latch cannot be judged from this model.
-ainputs [clk rst_n cmp] [clk_logic rst_n_logic cmp_logic] sarctl_input
+ainputs [clk clk_late rst_n cmp] [clk_logic clk_late_logic rst_n_logic cmp_logic] sarctl_input
 .model sarctl_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * CONTROLLER
-* The wrapper takes din = {cmp, rst_n, clk} and gives dout = {done, strobe_en,
+* The wrapper takes din = {cmp, rst_n, clk_late, clk} and gives dout = {done, strobe_en,
 * cal, dec, ug, code[6:0]}. d_cosim maps each vector most significant bit first.
 * signoff replaces $ROOT with the checkout. ngspice run by hand reads it as a
 * folder name, so the run folder needs a link of that name to the checkout.
-acontroller [cmp_logic rst_n_logic clk_logic]
+acontroller [cmp_logic rst_n_logic clk_late_logic clk_logic]
 + [done_logic strobe_en_logic cal_logic dec_logic ug_logic
 +  code6_logic code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic] sarctl_logic
 .model sarctl_logic d_cosim simulation="$ROOT/build/cosim/sar_cal_cosim.so" delay=300p
@@ -41,6 +41,7 @@ xdone      done_edge      vss vss vdd vdd done      sky130_fd_sc_hd__buf_2
 
 * WIRE LOADS
 cclk       clk       vss 3f  $ estimated wire load
+cclk_late  clk_late  vss 3f  $ estimated wire load
 crst_n     rst_n     vss 3f  $ estimated wire load
 ccmp       cmp       vss 3f  $ estimated wire load
 ccode0     code0     vss 5f  $ estimated wire load

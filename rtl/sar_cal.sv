@@ -1,6 +1,7 @@
 // Successive-approximation controller for the one-time offset calibration.
 module sar_cal (
   input  logic       clk,
+  input  logic       clk_late,   // clk delayed past the closing of S_ug
   input  logic       rst_n,
   input  logic       cmp,
   output logic [6:0] code,
@@ -16,7 +17,7 @@ module sar_cal (
   logic       start;
   logic       ug_rise;
   logic       dec_rise;
-  logic [6:0] trial;  // one-hot bit under trial
+  logic [6:0] trial;  // one-hot bit under trial, zero once bit 0 is decided
   logic       last;
   logic       ug_fall;
   logic       dec_fall;
@@ -40,24 +41,30 @@ module sar_cal (
       if (cal)          dec_rise <= ~dec_rise;
     end
 
+  // DECISION AND NEXT TRIAL
+  // The latch is strobed at the rising edge of clk and has resolved before clk_late rises, so the
+  // decision is taken here and the next trial code reaches the DAC while the unity-gain loop is
+  // closed. strobe_en tells whether the rising edge before this one strobed the latch; the first
+  // unity-gain phase has no decision, because cmp still holds a stale value.
+  always_ff @(posedge clk_late or negedge rst_n)
+    if (!rst_n) begin
+      code  <= 7'b1000000;
+      trial <= 7'b1000000;
+    end else if (cal && strobe_en) begin
+      code  <= (code & ~(trial & {7{cmp}})) | (trial >> 1);
+      trial <= trial >> 1;
+    end
+
   // FALLING EDGE
-  // The first falling edge only opens the decide phase of bit 6, because the
-  // latch has not been strobed yet and cmp still holds a stale value.
-  assign last = strobe_en & trial[0];
+  assign last = strobe_en & ~|trial;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      code      <= 7'b1000000;
-      trial     <= 7'b1000000;
       strobe_en <= 1'b0;
       done      <= 1'b0;
       ug_fall   <= 1'b0;
       dec_fall  <= 1'b0;
     end else if (cal) begin
-      if (strobe_en) begin
-        code  <= (code & ~(trial & {7{cmp}})) | (trial >> 1);
-        trial <= trial >> 1;
-      end
       strobe_en <= ~last;
       done      <= last;
       ug_fall   <= ~ug_fall;
@@ -65,9 +72,9 @@ module sar_cal (
     end
 
   // OUTPUTS
-  // ug and dec move on both edges. Each is the XOR of a rising-edge and a
-  // falling-edge toggle, so one flop changes per edge and neither can glitch.
-  // Reset clears both halves together, which can leave a gate-delay pulse.
+  // ug and dec move on both edges of clk. Each is the XOR of a rising-edge and a falling-edge
+  // toggle, so one flop changes per edge and neither can glitch. Reset clears both halves
+  // together, which can leave a gate-delay pulse.
   assign cal = started & ~done;
   assign ug  = ug_rise ^ ug_fall;
   assign dec = dec_rise ^ dec_fall;

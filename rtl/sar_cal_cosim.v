@@ -1,6 +1,6 @@
 // Wrapper of sar_cal with one input and one output vector for d_cosim.
 module sar_cal_cosim (
-  input  wire [2:0]  din,   // {cmp, rst_n, clk}
+  input  wire [3:0]  din,   // {cmp, rst_n, clk_late, clk}
   output wire [11:0] dout   // {done, strobe_en, cal, dec, ug, code[6:0]}
 );
 
@@ -12,12 +12,13 @@ module sar_cal_cosim (
   reg core_rst_n = 1'b1;
   /* verilator lint_on PROCASSINIT */
 
-  always @* core_rst_n = din[1];
+  always @* core_rst_n = din[2];
 
   sar_cal controller (
     .clk       (din[0]),
+    .clk_late  (din[1]),
     .rst_n     (core_rst_n),
-    .cmp       (din[2]),
+    .cmp       (din[3]),
     .code      (dout[6:0]),
     .ug        (dout[7]),
     .dec       (dout[8]),

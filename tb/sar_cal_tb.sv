@@ -3,12 +3,14 @@
 module sar_cal_tb;
 
   localparam real PERIOD      = 1000.0;  // 1 MHz
-  localparam real LATCH_DELAY = 20.0;    // strobe to CMP
+  localparam real LATCH_DELAY = 3.0;     // strobe to CMP
+  localparam real LATE_DELAY  = 6.0;     // clk to clk_late
   localparam int  SYNC_EDGES  = 3;       // rising edges from release to CAL
   localparam int  HOLD_CLOCKS = 3;       // clocks checked after DONE
   localparam int  REPORT_LIMIT = 20;
 
   logic       clk = 1'b0;
+  logic       clk_late = 1'b0;
   logic       rst_n = 1'b1;
   logic       cmp = 1'b0;
   logic [6:0] code;
@@ -31,6 +33,7 @@ module sar_cal_tb;
 
   sar_cal dut (
     .clk       (clk),
+    .clk_late  (clk_late),
     .rst_n     (rst_n),
     .cmp       (cmp),
     .code      (code),
@@ -42,6 +45,8 @@ module sar_cal_tb;
   );
 
   always #(PERIOD / 2) clk = ~clk;
+
+  always @(clk) clk_late <= #(LATE_DELAY) clk;
 
   // REFERENCE MODEL
   // The comparator sees the offset plus the trim of the code under trial, less
@@ -70,7 +75,8 @@ module sar_cal_tb;
   endfunction
 
   // COMPARATOR
-  // The latch is clocked by CLK AND STROBE_EN and holds its decision until the next strobe.
+  // The latch is clocked by CLK AND STROBE_EN, answers before clk_late rises and holds its
+  // decision until the next strobe.
   always @(posedge clk)
     if (strobe_en && rst_n) begin
       strobes++;
@@ -78,14 +84,15 @@ module sar_cal_tb;
     end
 
   // EDGE RULES
-  // STROBE_EN and the code may move only while CLK is low, apart from an asynchronous reset.
+  // STROBE_EN may move only while CLK is low, and the code only between the rise of clk_late and
+  // the fall of CLK, in the unity-gain phase, apart from an asynchronous reset.
   always @(strobe_en)
     if (clk && rst_n && $time > 0) report_sequence("strobe_en moved while clk was high");
 
   always @(code)
-    if (clk && rst_n && $time > 0) begin
+    if (!(clk && clk_late) && rst_n && $time > 0) begin
       code_failures++;
-      report("code moved while clk was high");
+      report("code moved outside the unity-gain phase after clk_late");
     end
 
   // CHECKS
@@ -161,16 +168,16 @@ module sar_cal_tb;
     end
 
     // bits 6 to 0
+    // Each unity-gain phase after the first carries the code from the decision at its own start.
     for (int index = 0; index <= 7; index++) begin
-      trial = trial_code(offset, step, index > 0 ? index - 1 : 0);
+      trial = trial_code(offset, step, index);
       @(posedge clk);
       #(PERIOD / 4);
       expect_outputs($sformatf("unity gain %0d", index), trial, 1'b1, 1'b1, 1'b0, index > 0, 1'b0);
       @(negedge clk);
       #(PERIOD / 4);
       if (index < 7)
-        expect_outputs($sformatf("decide %0d", index), trial_code(offset, step, index), 1'b1, 1'b0,
-                       1'b1, 1'b1, 1'b0);
+        expect_outputs($sformatf("decide %0d", index), trial, 1'b1, 1'b0, 1'b1, 1'b1, 1'b0);
       else
         expect_normal("done", 7'(want), 1'b1);
     end
@@ -189,13 +196,15 @@ module sar_cal_tb;
   endtask
 
   // RESET DURING THE SEARCH
-  // Reset falls in the given half period of a calibration, in either clock phase.
-  task automatic abort(real offset, real step, int half_periods);
+  // Reset falls in the given half period of a calibration, in either clock phase, before or after
+  // clk_late follows the edge.
+  task automatic abort(real offset, real step, int half_periods, logic before_late);
     offset_mv = offset;
     step_mv = step;
     apply_reset(1'b0);
     repeat (half_periods) @(clk);
-    #(PERIOD / 8);
+    if (before_late) #(LATE_DELAY / 2);
+    else             #(PERIOD / 8);
     rst_n = 1'b0;
     #1;
     expect_normal($sformatf("reset after %0d half periods", half_periods), 7'd64, 1'b0);
@@ -227,7 +236,8 @@ module sar_cal_tb;
     end
 
     for (int half_periods = 0; half_periods < 2 * (SYNC_EDGES + 8); half_periods++) begin
-      abort(1.3, 0.28, half_periods);
+      abort(1.3, 0.28, half_periods, 1'b1);
+      abort(1.3, 0.28, half_periods, 1'b0);
       calibrate(1.3, 0.28, 1'b1);
     end
 

@@ -5,8 +5,10 @@ module sar_reset_tb;
 
   localparam real PERIOD = 1000.0;  // 1 MHz
   localparam int  RUN_CLOCKS = 16;  // synchroniser, seven bits and the held code
+  localparam real LATE_DELAY = 6.0; // clk to clk_late
 
   logic       clk = 1'b0;
+  logic       clk_late = 1'b0;
   logic       clock_on = 1'b0;
   logic       rst_n;                // unknown until power-up reset
   logic       cmp;                  // unknown until the first strobe
@@ -22,6 +24,7 @@ module sar_reset_tb;
 
   sar_cal dut (
     .clk       (clk),
+    .clk_late  (clk_late),
     .rst_n     (rst_n),
     .cmp       (cmp),
     .code      (code),
@@ -34,11 +37,14 @@ module sar_reset_tb;
 
   always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
+  always @(clk) clk_late <= #(LATE_DELAY) clk;
+
   // COMPARATOR
-  // A known decision follows every strobe, alternating so that bits are both kept and cleared.
+  // A known decision follows every strobe before clk_late rises, alternating so that bits are
+  // both kept and cleared.
   always @(posedge clk)
     if (strobe_en === 1'b1) begin
-      #20;
+      #3;
       cmp = (cmp === 1'b1) ? 1'b0 : 1'b1;
     end
 
