@@ -25,19 +25,18 @@ iph vdd in pwl(0 {iph_cal} 11.1u {iph_cal} 11.2u 0 14u 0 14.1u 7.5u 17u 7.5u 17.
 cpd in vdd 2p
 
 * CONTROLLER AND CHANNEL
-xctl vdd vss clk clk_late rst_n cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en done sarctl
-xdut vdd vss in out vref ibias clk clk_late cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en
-+ ermtrimtia
+xctl vdd vss clk clk_late rst_n cmp code0 code1 code2 code3 code4 code5 code6 cal strobe_en done sarctl
+xdut vdd vss in out vref ibias clk clk_late cmp code0 code1 code2 code3 code4 code5 code6 cal strobe_en ermtrimtia
 cload out 0 1p
 * sets the SR latch's power-up state, latch_start 1 (high) or 0 (low), before the reset is released
 iforce vss xdut.xlatch.q pwl(0 0 0.2u 0 0.201u {(2*latch_start-1)*100u} 0.22u {(2*latch_start-1)*100u} 0.221u 0)
 
 .control
 * The sink gate is read by its name in the extracted core, which is flat.
-save v(vdd) v(vref) v(in) v(out) v(clk) v(clk_late) v(rst_n) v(done) v(dec) v(cmp) i(vsup)
+save v(vdd) v(vref) v(in) v(out) v(clk) v(clk_late) v(rst_n) v(done) v(cmp) i(vsup)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.inn) v(xdut.ug_sw) v(xdut.dec_sw) v(xdut.strobe) v(xdut.xlatch.setb) v(xdut.xlatch.rstb)
-+ v(xdut.code0_dac) v(xdut.code5_dac) v(xdut.xcore.xamp_nsink)
++ v(xdut.code5_dac) v(xdut.xcore.xamp_nsink)
 tran 10n 20u
 let half = v(vdd)[0]/2
 
@@ -47,15 +46,15 @@ meas tran t_done when v(done)=$&half rise=1
 let cal_time_us = (t_done - t_release)*1e6
 
 * UNITY-GAIN PHASES
-* A phase ends where DEC rises, and the last one, at the final code, where DONE rises.
+* A phase ends where S_ref closes, and the last one, at the final code, where DONE rises.
 let ug_code = vector(8)
 let ug_offset_mv = vector(8)
 let ug_nsink_v = vector(8)
 let phase = 0
 while phase < 8
   if phase < 7
-    let dec_edge = phase + 1
-    meas tran t_phase_end when v(dec)=$&half rise=$&dec_edge
+    let closing = phase + 1
+    meas tran t_phase_end when v(xdut.dec_sw)=$&half rise=$&closing
   else
     let t_phase_end = t_done
   end

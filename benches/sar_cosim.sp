@@ -28,7 +28,7 @@ vreset reset_source 0 pwl(0 0  1.25u 0 1.251u {vdd}
 xreset reset_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * CONTROLLER
-xcontroller vdd 0 clk clk_late rst_n cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en done sarctl
+xcontroller vdd 0 clk clk_late rst_n cmp code0 code1 code2 code3 code4 code5 code6 cal strobe_en done sarctl
 
 * COMPARATOR STAND-IN
 * The decision is high when the code read back from the outputs is above the
@@ -107,13 +107,9 @@ xcomparator latch_edge 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
 .meas tran cal_after_reset  find v(cal) at=111.3u
 
 * OUTPUT DELAY FROM CLK
-.meas tran ug_rise_delay trig v(clk) val={vdd/2} rise=1 td=5.5u targ v(ug) val={vdd/2} rise=1 td=5.5u
-.meas tran ug_fall_delay trig v(clk) val={vdd/2} fall=1 td=5.5u targ v(ug) val={vdd/2} fall=1 td=5.5u
 .meas tran strobe_en_delay trig v(clk) val={vdd/2} fall=1 td=4u targ v(strobe_en) val={vdd/2} rise=1 td=4u
 .meas tran code_delay trig v(clk) val={vdd/2} rise=1 td=4.9u targ v(code5) val={vdd/2} rise=1 td=4.9u
 .meas tran cmp_delay trig v(clk) val={vdd/2} rise=1 td=4.9u targ v(cmp) val={vdd/2} cross=1 td=4.9u
-.meas tran ug_rise_ns     param='ug_rise_delay * 1e9'
-.meas tran ug_fall_ns     param='ug_fall_delay * 1e9'
 .meas tran strobe_en_ns   param='strobe_en_delay * 1e9'
 .meas tran code_ns        param='code_delay * 1e9'
 .meas tran cmp_ns         param='cmp_delay * 1e9'

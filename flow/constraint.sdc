@@ -2,7 +2,7 @@ current_design sar_cal
 
 # CLOCKS
 # clk_late is clk delayed in the top by a clock buffer, an and2 and eighteen dlygate4sd3_1. The channel
-# bench reads 5.1 to 7.0 ns over the analog corners. Its waveform starts at 4.5 ns, below the earliest
+# bench reads 5.2 to 5.5 ns at ff_1v98_105 and ss_1v62_m40. Its waveform starts at 4.5 ns, below the earliest
 # edge, and the source latency adds up to 4.5 ns more. The shifted waveform makes a rising edge of clk launch what the
 # next rising edge of clk_late captures, as in the circuit; with both waveforms at zero the timer would
 # capture a cycle later and fix a false hold violation on cmp by delaying it past clk_late.
@@ -41,10 +41,10 @@ set_multicycle_path -setup 2 -from [get_ports rst_n] -to [get_clocks clk_late]
 # the 5 fF of wire estimated in ip/sarctl.spice.
 set_load 0.007 [all_outputs]
 
-# UG and DEC pass fourteen dlygate4sd3_1 and an or2_2 of well under 1 ns each at the slow corner, so 20 ns
-# covers the slowest line to the switches. The buffers only add delay, so no hold budget is taken.
-set_output_delay -clock clk -max 20 [get_ports {ug dec cal strobe_en done}]
-set_output_delay -clock clk -min 0 [get_ports {ug dec cal strobe_en done}]
+# cal and strobe_en gate the phase chain and S_ref through one kit gate each, and 20 ns covers the slowest
+# line. The buffers only add delay, so no hold budget is taken.
+set_output_delay -clock clk -max 20 [get_ports {cal strobe_en done}]
+set_output_delay -clock clk -min 0 [get_ports {cal strobe_en done}]
 
 # The trial code changes on clk_late in the unity-gain phase. It must reach the DAC 400 ns before the
 # falling edge of clk that opens the decide phase, so the closed loop has that long to settle.

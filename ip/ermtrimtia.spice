@@ -1,4 +1,4 @@
-.subckt ermtrimtia vdd vss in out vref ibias clk clk_late cmp code0 code1 code2 code3 code4 code5 code6 ug dec cal strobe_en
+.subckt ermtrimtia vdd vss in out vref ibias clk clk_late cmp code0 code1 code2 code3 code4 code5 code6 cal strobe_en
 
 * ANALOG BLOCKS
 xcore vdd vss vref inn out ibias vref dec_sw decb_sw code0_dac code1_dac code2_dac code3_dac code4_dac code5_dac code6_dac core
@@ -12,66 +12,34 @@ xclkbuf clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_2
 xstrobe clk_buf strobe_en vss vss vdd vdd strobe sky130_fd_sc_hd__and2_2
 xcmpbuf latch_q vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 
-* LATE CLOCK
-* The controller takes its decision and sets the next trial code on clk_late. Eighteen delay gates
-* put that edge behind S_ref's opening, four gates after S_ug has closed, at every corner. The chain
-* runs only while CAL is high, to save its switching. CAL rises while CLK is high and falls while it is
-* low, so the gated clock has no short pulse.
-xlategate clk_buf cal_sw vss vss vdd vdd clk_cal sky130_fd_sc_hd__and2_1
-xlatedly0 clk_cal vss vss vdd vdd clk_late_dly0 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly1 clk_late_dly0 vss vss vdd vdd clk_late_dly1 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly2 clk_late_dly1 vss vss vdd vdd clk_late_dly2 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly3 clk_late_dly2 vss vss vdd vdd clk_late_dly3 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly4 clk_late_dly3 vss vss vdd vdd clk_late_dly4 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly5 clk_late_dly4 vss vss vdd vdd clk_late_dly5 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly6 clk_late_dly5 vss vss vdd vdd clk_late_dly6 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly7 clk_late_dly6 vss vss vdd vdd clk_late_dly7 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly8 clk_late_dly7 vss vss vdd vdd clk_late_dly8 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly9 clk_late_dly8 vss vss vdd vdd clk_late_dly9 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly10 clk_late_dly9 vss vss vdd vdd clk_late_dly10 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly11 clk_late_dly10 vss vss vdd vdd clk_late_dly11 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly12 clk_late_dly11 vss vss vdd vdd clk_late_dly12 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly13 clk_late_dly12 vss vss vdd vdd clk_late_dly13 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly14 clk_late_dly13 vss vss vdd vdd clk_late_dly14 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly15 clk_late_dly14 vss vss vdd vdd clk_late_dly15 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly16 clk_late_dly15 vss vss vdd vdd clk_late_dly16 sky130_fd_sc_hd__dlygate4sd3_1
-xlatedly17 clk_late_dly16 vss vss vdd vdd clk_late sky130_fd_sc_hd__dlygate4sd3_1
-
-* PHASE DELAY
-* UG and DEC pass ten delay gates so the unity-gain phase and Cc come back at least 2 ns after the
-* latch has resolved, at every corner. Each line then takes the OR of that tap and one four gates
-* later, so a switch closes at the first and opens at the second. S_ref is closed before S_ug opens,
-* and S_ug before S_ref opens.
-xugdly0 ug vss vss vdd vdd ug_dly0 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly1 ug_dly0 vss vss vdd vdd ug_dly1 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly2 ug_dly1 vss vss vdd vdd ug_dly2 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly3 ug_dly2 vss vss vdd vdd ug_dly3 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly4 ug_dly3 vss vss vdd vdd ug_dly4 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly5 ug_dly4 vss vss vdd vdd ug_dly5 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly6 ug_dly5 vss vss vdd vdd ug_dly6 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly7 ug_dly6 vss vss vdd vdd ug_dly7 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly8 ug_dly7 vss vss vdd vdd ug_dly8 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly9 ug_dly8 vss vss vdd vdd ug_dly9 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly10 ug_dly9 vss vss vdd vdd ug_dly10 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly11 ug_dly10 vss vss vdd vdd ug_dly11 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly12 ug_dly11 vss vss vdd vdd ug_dly12 sky130_fd_sc_hd__dlygate4sd3_1
-xugdly13 ug_dly12 vss vss vdd vdd ug_dly13 sky130_fd_sc_hd__dlygate4sd3_1
-xugor ug_dly9 ug_dly13 vss vss vdd vdd ug_sw sky130_fd_sc_hd__or2_2
-xdecdly0 dec vss vss vdd vdd dec_dly0 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly1 dec_dly0 vss vss vdd vdd dec_dly1 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly2 dec_dly1 vss vss vdd vdd dec_dly2 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly3 dec_dly2 vss vss vdd vdd dec_dly3 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly4 dec_dly3 vss vss vdd vdd dec_dly4 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly5 dec_dly4 vss vss vdd vdd dec_dly5 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly6 dec_dly5 vss vss vdd vdd dec_dly6 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly7 dec_dly6 vss vss vdd vdd dec_dly7 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly8 dec_dly7 vss vss vdd vdd dec_dly8 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly9 dec_dly8 vss vss vdd vdd dec_dly9 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly10 dec_dly9 vss vss vdd vdd dec_dly10 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly11 dec_dly10 vss vss vdd vdd dec_dly11 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly12 dec_dly11 vss vss vdd vdd dec_dly12 sky130_fd_sc_hd__dlygate4sd3_1
-xdecdly13 dec_dly12 vss vss vdd vdd dec_dly13 sky130_fd_sc_hd__dlygate4sd3_1
-xdecor dec_dly9 dec_dly13 vss vss vdd vdd dec_sw sky130_fd_sc_hd__or2_2
+* PHASE TIMING
+* One delay chain, clocked while CAL is high, times both switches and clk_late. S_ug closes eleven gates
+* after CLK rises, at least 2 ns after the latch has resolved, and S_ref opens at the fifteenth gate.
+* After the falling edge S_ref closes at the eleventh gate and S_ug opens at the fifteenth. clk_late
+* comes three gates after S_ref opens, so the next trial code reaches the DAC in the closed loop.
+* CAL rises while CLK is high and falls while it is low, so the gated clock has no short pulse.
+xphasegate clk_buf cal_sw vss vss vdd vdd phase0 sky130_fd_sc_hd__and2_1
+xphasedly0 phase0 vss vss vdd vdd phase1 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly1 phase1 vss vss vdd vdd phase2 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly2 phase2 vss vss vdd vdd phase3 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly3 phase3 vss vss vdd vdd phase4 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly4 phase4 vss vss vdd vdd phase5 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly5 phase5 vss vss vdd vdd phase6 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly6 phase6 vss vss vdd vdd phase7 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly7 phase7 vss vss vdd vdd phase8 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly8 phase8 vss vss vdd vdd phase9 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly9 phase9 vss vss vdd vdd phase10 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly10 phase10 vss vss vdd vdd phase11 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly11 phase11 vss vss vdd vdd phase12 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly12 phase12 vss vss vdd vdd phase13 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly13 phase13 vss vss vdd vdd phase14 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly14 phase14 vss vss vdd vdd phase15 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly15 phase15 vss vss vdd vdd phase16 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly16 phase16 vss vss vdd vdd phase17 sky130_fd_sc_hd__dlygate4sd3_1
+xphasedly17 phase17 vss vss vdd vdd clk_late sky130_fd_sc_hd__dlygate4sd3_1
+xugor phase11 phase15 vss vss vdd vdd ug_sw sky130_fd_sc_hd__or2_2
+xrefnand phase11 phase15 vss vss vdd vdd high_phase_b sky130_fd_sc_hd__nand2_1
+xrefand high_phase_b strobe_en vss vss vdd vdd dec_sw sky130_fd_sc_hd__and2_2
 xdecinv dec_sw vss vss vdd vdd decb_sw sky130_fd_sc_hd__inv_2
 xcalbuf cal vss vss vdd vdd cal_sw sky130_fd_sc_hd__buf_2
 

@@ -5,8 +5,6 @@ module sar_cal (
   input  logic       rst_n,
   input  logic       cmp,
   output logic [6:0] code,
-  output logic       ug,
-  output logic       dec,
   output logic       cal,
   output logic       strobe_en,
   output logic       done
@@ -15,12 +13,8 @@ module sar_cal (
   logic [1:0] release_sync;
   logic       started;
   logic       start;
-  logic       ug_rise;
-  logic       dec_rise;
   logic [6:0] trial;  // one-hot bit under trial, zero once bit 0 is decided
   logic       last;
-  logic       ug_fall;
-  logic       dec_fall;
 
   // RELEASE SYNCHRONISER
   always_ff @(posedge clk or negedge rst_n)
@@ -29,17 +23,10 @@ module sar_cal (
 
   assign start = release_sync[1] & ~started;
 
-  // RISING EDGE
+  // START
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      started  <= 1'b0;
-      ug_rise  <= 1'b0;
-      dec_rise <= 1'b0;
-    end else begin
-      if (start)        started  <= 1'b1;
-      if (start || cal) ug_rise  <= ~ug_rise;
-      if (cal)          dec_rise <= ~dec_rise;
-    end
+    if (!rst_n)     started <= 1'b0;
+    else if (start) started <= 1'b1;
 
   // DECISION AND NEXT TRIAL
   // The latch is strobed at the rising edge of clk and has resolved before clk_late rises, so the
@@ -62,21 +49,14 @@ module sar_cal (
     if (!rst_n) begin
       strobe_en <= 1'b0;
       done      <= 1'b0;
-      ug_fall   <= 1'b0;
-      dec_fall  <= 1'b0;
     end else if (cal) begin
       strobe_en <= ~last;
       done      <= last;
-      ug_fall   <= ~ug_fall;
-      if (!last) dec_fall <= ~dec_fall;
     end
 
   // OUTPUTS
-  // ug and dec move on both edges of clk. Each is the XOR of a rising-edge and a falling-edge
-  // toggle, so one flop changes per edge and neither can glitch. Reset clears both halves
-  // together, which can leave a gate-delay pulse.
+  // Every high phase of clk while cal is high is a unity-gain phase, and every low phase while
+  // strobe_en is high a decide phase. The top derives S_ug and S_ref from these and clk.
   assign cal = started & ~done;
-  assign ug  = ug_rise ^ ug_fall;
-  assign dec = dec_rise ^ dec_fall;
 
 endmodule

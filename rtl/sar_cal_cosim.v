@@ -1,7 +1,7 @@
 // Wrapper of sar_cal with one input and one output vector for d_cosim.
 module sar_cal_cosim (
   input  wire [3:0]  din,   // {cmp, rst_n, clk_late, clk}
-  output wire [11:0] dout   // {done, strobe_en, cal, dec, ug, code[6:0]}
+  output wire [9:0]  dout   // {done, strobe_en, cal, code[6:0]}
 );
 
   // The reset line starts high to give a low rst_n a falling edge at time
@@ -20,11 +20,9 @@ module sar_cal_cosim (
     .rst_n     (core_rst_n),
     .cmp       (din[3]),
     .code      (dout[6:0]),
-    .ug        (dout[7]),
-    .dec       (dout[8]),
-    .cal       (dout[9]),
-    .strobe_en (dout[10]),
-    .done      (dout[11])
+    .cal       (dout[7]),
+    .strobe_en (dout[8]),
+    .done      (dout[9])
   );
 
 endmodule

@@ -14,8 +14,6 @@ module sar_cal_tb;
   logic       rst_n = 1'b1;
   logic       cmp = 1'b0;
   logic [6:0] code;
-  logic       ug;
-  logic       dec;
   logic       cal;
   logic       strobe_en;
   logic       done;
@@ -37,8 +35,6 @@ module sar_cal_tb;
     .rst_n     (rst_n),
     .cmp       (cmp),
     .code      (code),
-    .ug        (ug),
-    .dec       (dec),
     .cal       (cal),
     .strobe_en (strobe_en),
     .done      (done)
@@ -107,8 +103,8 @@ module sar_cal_tb;
     report(text);
   endfunction
 
-  task automatic expect_outputs(string phase, logic [6:0] want_code, logic want_cal, logic want_ug,
-                                logic want_dec, logic want_strobe, logic want_done);
+  task automatic expect_outputs(string phase, logic [6:0] want_code, logic want_cal,
+                                logic want_strobe, logic want_done);
     if (code !== want_code) begin
       code_failures++;
       report($sformatf("%s: code %0d, expected %0d", phase, code, want_code));
@@ -117,13 +113,13 @@ module sar_cal_tb;
       done_failures++;
       report($sformatf("%s: done %b, expected %b", phase, done, want_done));
     end
-    if ({cal, ug, dec, strobe_en} !== {want_cal, want_ug, want_dec, want_strobe})
-      report_sequence($sformatf("%s: cal ug dec strobe_en %b%b%b%b, expected %b%b%b%b", phase,
-                                cal, ug, dec, strobe_en, want_cal, want_ug, want_dec, want_strobe));
+    if ({cal, strobe_en} !== {want_cal, want_strobe})
+      report_sequence($sformatf("%s: cal strobe_en %b%b, expected %b%b", phase, cal, strobe_en,
+                                want_cal, want_strobe));
   endtask
 
   task automatic expect_normal(string phase, logic [6:0] want_code, logic want_done);
-    expect_outputs(phase, want_code, 1'b0, 1'b0, 1'b0, 1'b0, want_done);
+    expect_outputs(phase, want_code, 1'b0, 1'b0, want_done);
   endtask
 
   // RESET
@@ -173,11 +169,11 @@ module sar_cal_tb;
       trial = trial_code(offset, step, index);
       @(posedge clk);
       #(PERIOD / 4);
-      expect_outputs($sformatf("unity gain %0d", index), trial, 1'b1, 1'b1, 1'b0, index > 0, 1'b0);
+      expect_outputs($sformatf("unity gain %0d", index), trial, 1'b1, index > 0, 1'b0);
       @(negedge clk);
       #(PERIOD / 4);
       if (index < 7)
-        expect_outputs($sformatf("decide %0d", index), trial, 1'b1, 1'b0, 1'b1, 1'b1, 1'b0);
+        expect_outputs($sformatf("decide %0d", index), trial, 1'b1, 1'b1, 1'b0);
       else
         expect_normal("done", 7'(want), 1'b1);
     end

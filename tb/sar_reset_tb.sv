@@ -13,8 +13,6 @@ module sar_reset_tb;
   logic       rst_n;                // unknown until power-up reset
   logic       cmp;                  // unknown until the first strobe
   logic [6:0] code;
-  logic       ug;
-  logic       dec;
   logic       cal;
   logic       strobe_en;
   logic       done;
@@ -28,8 +26,6 @@ module sar_reset_tb;
     .rst_n     (rst_n),
     .cmp       (cmp),
     .code      (code),
-    .ug        (ug),
-    .dec       (dec),
     .cal       (cal),
     .strobe_en (strobe_en),
     .done      (done)
@@ -50,13 +46,13 @@ module sar_reset_tb;
 
   // SAMPLING
   task automatic sample(string phase);
-    logic [11:0] outputs = {done, strobe_en, cal, dec, ug, code};
+    logic [9:0] outputs = {done, strobe_en, cal, code};
     samples++;
-    for (int index = 0; index < 12; index++)
+    for (int index = 0; index < 10; index++)
       if ($isunknown(outputs[index])) begin
         unknown_outputs++;
         if (unknown_outputs <= 20)
-          $display("UNKNOWN t=%0t %s: done strobe_en cal dec ug code = %b", $time, phase, outputs);
+          $display("UNKNOWN t=%0t %s: done strobe_en cal code = %b", $time, phase, outputs);
       end
   endtask
 
