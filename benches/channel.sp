@@ -37,7 +37,9 @@ save v(vdd) v(vref) v(in) v(out) v(clk) v(clk_late) v(rst_n) v(done) v(cmp) i(vs
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.inn) v(xdut.ug_sw) v(xdut.dec_sw) v(xdut.strobe) v(xdut.xlatch.setb) v(xdut.xlatch.rstb)
 + v(xdut.code5_dac) v(xdut.xcore.xamp_nsink)
-tran 10n 20u
+* A 50 ns step limit leaves the plateaus to the truncation error and cuts the iterations by a tenth,
+* with the same code and offset and OUT within 0.1 uV of a 10 ns limit (ff_1v98_105, nominal).
+tran 10n 20u 0 50n
 let half = v(vdd)[0]/2
 
 * CALIBRATION TIME

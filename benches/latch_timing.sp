@@ -87,6 +87,17 @@ end
 let kick_inp_mv = kick_inp*1e3
 let kick_inn_mv = kick_inn*1e3
 
+* NET KICK CHARGE
+* Charge that each source delivers from 20 ns before to 400 ns after the rising edge of check strobe 2,
+* which ends before the falling edge. The peak above can stay while the net charge, which the op-amp
+* must carry into the next phase, is cancelled.
+let source_current_out = (v(out_src) - v(out))/36e3
+let source_current_vref = (v(vref_src) - v(vref))/200
+meas tran charge_out integ source_current_out from=1.98u to=2.4u
+meas tran charge_vref integ source_current_vref from=1.98u to=2.4u
+let kick_charge_inp_fc = charge_out*1e15
+let kick_charge_inn_fc = charge_vref*1e15
+
 * STAIRCASE
 * The threshold of each sweep is the midpoint between the last level read on one side and the first
 * read on the other. A latch whose threshold lies beyond the staircase is given the end level.
@@ -144,7 +155,7 @@ let latch_hysteresis_mv = threshold_up - threshold_down
 meas tran idle_avg avg i(vdd_latch) from=97.7u to=97.95u
 let latch_idle_na = abs(idle_avg)*1e9
 
-print latch_errors latch_delay_ns kick_inp_mv kick_inn_mv
+print latch_errors latch_delay_ns kick_inp_mv kick_inn_mv kick_charge_inp_fc kick_charge_inn_fc
 print latch_offset_up_mv latch_offset_down_mv latch_offset_mv latch_hysteresis_mv latch_idle_na
 .endc
 .end

@@ -22,7 +22,7 @@ xbhigh vdd vss vss vdd vdd code_high sky130_fd_sc_hd__buf_1
 * once core is replaced by its extracted netlist.
 xamp vdd vss vref in out ibias dec decb d1 d2 opamp
 xref vdd vss vref ibias vbp trimref
-xdac vdd vss code_low code_low code_low code_low code_low code_low code_high dec d1 d2 vbp ibias trimdac
+xdac vdd vss code_low code_low code_low code_low code_low code_low code_high dec d1 d2 vbp ibias vref trimdac
 
 * FEEDBACK AND PHOTODIODE
 xfeedback out in vss feedback

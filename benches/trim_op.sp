@@ -35,7 +35,7 @@ xbdecb vdd vss vss vdd vdd decb sky130_fd_sc_hd__buf_1
 * core itself runs from its extracted netlist.
 xamp vdd vss vref out out ibias dec decb d1 d2 opamp
 xref vdd vss vref ibias vbp trimref
-xdac vdd vss code0 code1 code2 code3 code4 code5 code6 dec d1 d2 vbp ibias trimdac
+xdac vdd vss code0 code1 code2 code3 code4 code5 code6 dec d1 d2 vbp ibias vref trimdac
 cload out 0 1p
 
 .control

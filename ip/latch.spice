@@ -20,6 +20,18 @@ xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 p
 * because its narrow-channel threshold is 0.72 V there, so the longer pair is not slower.
 xinp xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinn xn inn_rc tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* KICKBACK NEUTRALISATION
+* The input pair's channel forms when the strobe rises and is given back when it falls, which moved OUT
+* by some 25 mV at each edge, and the unity-gain phase carried part of it into the next decide phase
+* (decide-phase threshold 0.1 to 0.3 mV low). A MOS capacitor on each input, its channel driven with
+* the strobe, forms and collapses the other way. 6.3/2 nulls the threshold shift at tt, ss and ff. Its
+* own two inverters drive it, because its 0.2 pF on the strobe delayed the decision by 0.6 ns.
+xkickinv1_n kickb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkickinv1_p kickb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xkickinv2_n kick kickb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkickinv2_p kick kickb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkickp kick inp kick vss sky130_fd_pr__nfet_01v8_lvt w=6.3 l=2 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xkickn kick inn_rc kick vss sky130_fd_pr__nfet_01v8_lvt w=6.3 l=2 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
 * CROSS-COUPLED PAIRS
 * lvt on both sides, because standard devices barely turn on near 0.8 V at ss_1v62_m40. Four times

@@ -385,7 +385,7 @@ def steering_row():
     devices.append(Mos("pfet_lvt", single["w"], single["l"], ["xdac.sfix", "d2"], "xdac.vcas"))
     devices.append(Mos("pfet_lvt", single["w"], single["l"], ["xdac.shalf", "xdac.thalf"], "xdac.vcas"))
     devices.append(Mos("pfet_lvt", half["w"], half["l"], ["d2", "xdac.thalf"], "xdac.decb"))
-    devices.append(Mos("pfet_lvt", half["w"], half["l"], ["xdac.thalf", "vss"], "dec"))
+    devices.append(Mos("pfet_lvt", half["w"], half["l"], ["xdac.thalf", "vref"], "dec"))
     bias = SIZES["xbias"]
     devices.append(Mos("pfet_lvt", bias["w"], bias["l"], ["vdd", "xdac.vcas"], "xdac.vcas"))
     inv = SIZES["xinvp"]
