@@ -674,3 +674,55 @@ Model
   resistor mismatch, so the model's Rf was not the one in the TIA run. Rf is now read in place, as the
   drop across the feedback block over the photocurrent in the same netlist, and the nominal errors are
   0.0011, 0.0002 and 0.0030 mV (tt, ss, ff).
+
+Calibration decisions
+---------------------
+
+These runs are of the whole channel (benches/channel.sp) on the extracted core, unless a run says
+it used the decide-phase block deck or an edited copy of the extracted netlist. Edited copies were
+experiments only and are not part of the design.
+
+- **Two delay chains cost CPU.** The first make-before-break decide phase used two chains of 14 kit
+  delay gates and an 18-gate clk_late chain. Its channel run at ff_1v98_105 took 221 s of CPU against
+  178 s before. One 18-gate chain clocked by CLK and CAL, with S_ug and S_ref decoded from its taps,
+  gives the same code (66), offset (+0.0626 mV) and timing within 0.05 ns in 179 s. The controller's
+  ug and dec outputs went away with it.
+- **KLU stops the channel.** Under ``.option klu`` the transient does not start (timestep too small at
+  the operating point), so only the trim bench uses it.
+- **Device bypass moves the answer.** ``.option bypass=1`` cut the matrix load time by 30 % at
+  ff_1v98_105 but moved the calibrated offset by 11 uV and OUT at 7.5 uA by 12 uV, so it is not used.
+  A 50 ns step limit in place of 10 ns cut the iterations from 28867 to 26100 with the same code and
+  offset and OUT within 0.1 uV, and the bench keeps it.
+- **Every decision biased by the latch's kickback** (sign-off seeds, ten samples a corner, commit
+  d1fe44e). The signed offsets averaged +0.072 mV at ff_1v98_105, +0.173 mV at ss_1v62_m40 and
+  +0.222 mV at tt_1v80_27, and 3, 8 and 11 of the 11 runs a corner made a decision against the static
+  residual (decision_errors_static). OUT at the strobe read 0.1 to 0.3 mV low at the input. A block
+  deck of the decide phase (three strobes at a fixed code, tt_1v80_27, extracted core) isolated it.
+  The first strobe, with no earlier strobe, gave OUT - VREF = +95.8 mV and the next two -61.4 and
+  -58.8 mV. With the Cc switch held closed the same pattern stayed (3.4 mV, then -0.5 mV at a gain
+  of 34), and with the latch's clock held low all three strobes agreed (3.34, 3.33, 3.33 mV). The
+  input pair (8/2 um) takes about 67 fC from OUT when the strobe rises and gives it back when it
+  falls, and the unity-gain phase leaves part of it in the op-amp's state. A MOS capacitor on each
+  latch input, its channel driven with the strobe, cancels it. Its size came from the block deck:
+  0, 5.4 and 8 um of width gave -157, -23 and +42 mV of shift at OUT against the first strobe, so
+  6.3 um nulls it, and 6.3/2 then gave +0.2, +2.5 and +9.8 mV at tt, ff and ss. The latch bench's net
+  kick charge fell to 10.7, 9.8 and 11.6 fC (tt, ss, ff).
+- **The capacitor loaded the strobe.** With its channel on the strobe net, 0.2 pF more on the kit
+  AND gate put S_ug only 1.55 ns behind the latch at ss_1v62_m40, against the 2 ns of R9. Two
+  inverters of the latch's own now drive it.
+- **Half step dumped to vss** (nominal runs with an edited extracted netlist). The half-step steering
+  node swung between vss and d2, 1.2 V, and d2 gave it charge at the start of every decide phase. With
+  its dump on VREF the decide threshold at ff_1v98_105 moved from 0.145 mV to 0.087 mV high, and at
+  tt_1v80_27 it reads 0.031 mV high. The DAC takes VREF for it now.
+- **A larger sink diode did not help** (ff_1v98_105, nominal, the sink's diode and its copy mirror
+  doubled in an edited extracted netlist). The sink gate's spread over the phase ends fell from 1.86
+  to 0.13 mV and the same-code memory from 0.070 to 0.017 mV, but decision 6 (code 66, static residual
+  -0.056 mV) still read OUT 57 mV above VREF. With nsink held by 1 uF the same decision read +56 mV.
+  The doubling would cost 2.6 uA of supply and was not kept.
+- **Remaining threshold at ff.** With an ideal switch in place of the Cc switch the decide threshold
+  at ff_1v98_105 was 0.067 mV high against 0.087 mV, so the switch's channel charge is about 0.02 mV
+  of it. The rest follows the large decide-phase swings that come before the last decisions (+230 to
+  +600 mV at ff): the unity-gain phase ends while the op-amp is still settling upward (the unity-gain
+  offset at code 66 read 0.2 mV below the line of the other codes), and the open loop carries that
+  slope to the strobe. The unity-gain phase is half a clock, set by the specification, and closing the
+  slow part of that settling needs either a smaller swing or a faster second stage. It stays open.
