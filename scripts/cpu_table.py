@@ -10,11 +10,11 @@ class TableError(Exception):
     pass
 
 
-def run_seconds(folder):
-    """Time of one simulator run: its command file is written at the start and its log last."""
-    command, log = folder / "run.log.cmd", folder / "run.log"
-    if not command.is_file() or not log.is_file():
-        raise TableError(f"{folder}: run.log.cmd or run.log missing")
+def run_seconds(command):
+    """Time of one run: its command file is written at the start and its log last."""
+    log = command.with_suffix("")
+    if not log.is_file():
+        raise TableError(f"{command.parent}: {command.name} without {log.name}")
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
         raise TableError(f"{folder}: the log is older than its command")
@@ -24,7 +24,9 @@ def run_seconds(folder):
 def bench_times(root):
     """Runs, total minutes and the longest run of every bench under a sign-off run's folders."""
     table = defaultdict(lambda: [0, 0.0, 0.0])
-    for command in sorted(root.rglob("run.log.cmd")):
+    # a deck bench leaves run.log, a command bench command.log
+    commands = sorted([*root.rglob("run.log.cmd"), *root.rglob("command.log.cmd")])
+    for command in commands:
         folder = command.parent
         parts = folder.relative_to(root).parts
         # a bench run is SPEC/BENCH/RUN; the other logs are tools and whole fault runs
@@ -33,7 +35,7 @@ def bench_times(root):
         bench = parts[-2]
         if parts[0] == "faults":
             bench = f"{bench} (fault {parts[1]})"
-        seconds = run_seconds(folder)
+        seconds = run_seconds(command)
         entry = table[bench]
         entry[0] += 1
         entry[1] += seconds / 60

@@ -45,9 +45,12 @@ def margin(row, value):
 
 def run_figures(folder, bench, corner, names):
     """Figures that a bench printed at one corner, read from its run log."""
+    # a deck bench leaves run.log, a command bench command.log
     log = folder / bench / corner / "run.log"
     if not log.is_file():
-        sys.exit(f"crossings: {log} is missing")
+        log = log.with_name("command.log")
+    if not log.is_file():
+        sys.exit(f"crossings: no run.log or command.log in {log.parent}")
     text = log.read_text(errors="replace")
     figures = {}
     for name in names:

@@ -34,7 +34,7 @@ def figure(text, name, where):
 def seed_of(deck, where):
     match = re.search(r"^\.option\s+seed\s*=\s*(\d+)", deck, re.M | re.I)
     if not match:
-        raise RecordError(f"{where}: no seed in the deck")
+        raise RecordError(f"{where}: no seed in the header")
     return int(match.group(1))
 
 
@@ -45,12 +45,12 @@ def read_corner(folder, corner, samples):
         raise RecordError(f"{corner}: {len(runs)} sample runs in {folder}, expected {samples}")
     rows = []
     for run in runs:
-        log = run / "run.log"
-        deck = run / "run.sp"
-        if not log.is_file() or not deck.is_file():
-            raise RecordError(f"{run}: run.log or run.sp missing")
+        log = run / "command.log"
+        header = run / "header.spice"
+        if not log.is_file() or not header.is_file():
+            raise RecordError(f"{run}: command.log or header.spice missing")
         text = log.read_text(errors="replace")
-        rows.append((seed_of(deck.read_text(errors="replace"), deck),
+        rows.append((seed_of(header.read_text(errors="replace"), header),
                      figure(text, "step_mv", log),
                      figure(text, "range_mv", log)))
     return sorted(rows)
@@ -148,11 +148,11 @@ def fake_runs(root, corner, steps, ranges, garble=None):
     for index, (step, span) in enumerate(zip(steps, ranges)):
         run = root / corner / "spec" / "trim" / f"{corner}_sample_{10001 + index}"
         run.mkdir(parents=True)
-        (run / "run.sp").write_text(f"* run\n.option seed={10001 + index}\n")
+        (run / "header.spice").write_text(f"* run\n.option seed={10001 + index}\n")
         log = f"step_mv = {step:.10e}\nrange_mv = {span:.10e}\n"
         if garble == index:
             log = log.replace(f"{span:.10e}", "nan")
-        (run / "run.log").write_text(log)
+        (run / "command.log").write_text(log)
 
 
 def test_known_figures():

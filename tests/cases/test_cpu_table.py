@@ -10,12 +10,12 @@ cpu_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cpu_table)
 
 
-def fake_run(folder, seconds, start=1_000_000.0):
+def fake_run(folder, seconds, start=1_000_000.0, log="run.log"):
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (folder / "run.log").write_text("x = 1\n")
-    os.utime(folder / "run.log.cmd", (start, start))
-    os.utime(folder / "run.log", (start + seconds, start + seconds))
+    (folder / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    (folder / log).write_text("x = 1\n")
+    os.utime(folder / f"{log}.cmd", (start, start))
+    os.utime(folder / log, (start + seconds, start + seconds))
 
 
 def test_sums_runs_and_longest(tmp_path):
@@ -46,6 +46,14 @@ def test_missing_log_fails(tmp_path):
     (folder / "run.log.cmd").write_text("ngspice\n")
     with pytest.raises(cpu_table.TableError):
         cpu_table.bench_times(tmp_path)
+
+
+def test_command_bench_counts(tmp_path):
+    fake_run(tmp_path / "spec" / "trim" / "tt_1v80_27", 30, log="command.log")
+    fake_run(tmp_path / "spec" / "channel" / "tt_1v80_27", 120)
+    table = cpu_table.bench_times(tmp_path)
+    assert table["trim"] == [1, pytest.approx(0.5), pytest.approx(0.5)]
+    assert table["channel"][0] == 1
 
 
 def test_empty_run_fails(tmp_path):
