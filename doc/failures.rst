@@ -726,3 +726,33 @@ experiments only and are not part of the design.
   offset at code 66 read 0.2 mV below the line of the other codes), and the open loop carries that
   slope to the strobe. The unity-gain phase is half a clock, set by the specification, and closing the
   slow part of that settling needs either a smaller swing or a faster second stage. It stays open.
+
+Trim bench time
+---------------
+
+The trim bench's 128 codes cost 65 to 125 s of CPU a run, because every point of its DC sweep fell
+back to gmin stepping. The cause was not the code bits' jumps. signoff's start-up file sets
+``ngbehavior=hsa``, under which ngspice solves each DC sweep point as a new operating point, so a
+point never starts from the last one.
+
+- **Bit levels that move continuously** over a fine sweep changed nothing: 16 of 16 points still
+  stepped gmin, and ``set ngbehavior=a`` inside the control block did not take.
+- **alter and op** start each operating point from scratch as well, and plain Newton failed within
+  400 iterations.
+- **The transient fallback** (``gminsteps=0 srcsteps=0``) returned OUT up to 0.4 mV off the true
+  operating point and signalled no failure. It must not be used.
+- **A staircase transient** settled within 0.1 nV of the DC points but took 17529 iterations, 75 s at
+  tt_1v80_27.
+- **Nodesets** seeded from one gmin-stepped operating point at code 64 work when they hold the
+  op-amp, the trim reference and the DAC's bit, steering and cascode nodes (34 on the extracted
+  core). Fewer nodes left points falling back (63 of 128 with 23 nodes at ss_1v62_m40) or a 0.78 uV
+  error at code 0, and the code lines as nodesets pinned them to the wrong rail. The default reltol
+  stopped Newton up to 7.7 uV short, so the sweep runs at 1e-5.
+
+The bench is now a command (scripts/trim_bench.py) that runs the three gmin-stepped points, writes
+the nodesets, and sweeps all 128 codes on transistors. It fails unless the sweep meets the three points
+within 10 nV and counts the points that fell back (none in any run so far). The figures agree with
+the old deck to every printed digit at the three locked corners, two mismatch samples and the
+schematic, and a run takes 28 to 31 s. tia_dc has the same cause (61 of 61 points at tt_1v80_27,
+123 s), and nodesets on the op-amp, reference and DAC alone did not cure it, because its sweep also
+moves the switches, latch and feedback network.
