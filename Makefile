@@ -116,10 +116,12 @@ logic:
 	$(SIGNOFF) sim $(CONFIG) sar_bench sar_reset --out build/logic/sim
 
 # ERROR AND NOISE MODEL
-# make model runs the model bench once at CORNER and IIN and prints the model. With SEEDS, it
-# first runs MODEL_SAMPLES block samples and writes the seed record from the model's Monte Carlo.
-# signoff sim's status is ignored for the samples, and model/report.py fails instead when a run
-# is missing.
+# make model runs the model bench once at CORNER and IIN and prints the model beside the channel.
+# With SEEDS, the same bench runs at MODEL_SAMPLES mismatch samples as well as the nominal one, and
+# the seed record draws SEEDS parts from the samples' spreads. signoff sim's status is ignored for the
+# samples, because the agreement row is judged on the nominal run, and model/report.py fails instead
+# when a run is missing. The tt-only row on the model's Rf has its own bench (model_feedback), so a
+# run at another corner judges only the rows that name it.
 CORNER ?= tt_1v80_27
 IIN ?= 7.5e-6
 SEEDS ?=
@@ -132,14 +134,18 @@ check: model-test
 model-test:
 	$(PYTHON) -m pytest -q tests/cases
 
-model: layout-gds
+ifeq ($(SEEDS),)
+model: cosim layout-gds
 	rm -rf build/model/point
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --at iin=$(IIN) --samples 0 --out build/model/point
 	$(PYTHON) -m model.report point --runs build/model/point/spec
-ifneq ($(SEEDS),)
+else
+model: cosim layout-gds
 	rm -rf build/model/seeds
-	-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --at iin=$(IIN) --samples $(MODEL_SAMPLES) --seed 1 \
+	mkdir -p build/model
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --at iin=$(IIN) --samples $(MODEL_SAMPLES) \
 	  -j $(MODEL_JOBS) --out build/model/seeds > build/model/seeds.log 2>&1
+	$(PYTHON) -m model.report point --runs build/model/seeds/spec
 	$(PYTHON) -m model.report seeds --runs build/model/seeds/spec --seeds $(SEEDS) --samples $(MODEL_SAMPLES) \
 	  --corner $(CORNER) --command "make model CORNER=$(CORNER) IIN=$(IIN) SEEDS=$(SEEDS)" \
 	  --out doc/model_seeds_$(CORNER).rst --offsets build/model/offsets.csv

@@ -4,35 +4,21 @@ import sys
 
 import numpy as np
 
-from . import channel, decks
+from . import channel, decks, measure
 from .spice import Setup, SimulationError, read_table, run
 
+CHANNEL_CURRENT = 7.5e-6
+CHANNEL_FIGURES = ["out_mid_v", "code", "offset_signed_mv"]
 
-def weight_run(setup, name, current, temp=None, noise=True):
-    """Unity-gain offsets at the weight codes, then normal mode at the reset code."""
-    # Rf is read in place from the drop across the feedback block, so it carries this sample's
-    # resistor mismatch; a separate deck would draw another resistor. A small probe current
-    # stands in for the dark point.
-    probe = max(current, 1e-6)
-    body = decks.state(setup.vdd, decks.RESET_CODE, "normal", probe)
-    expect = ["vref_normal", "rf", "vos_half"] + [f"vos_c{code}" for code in decks.WEIGHT_CODES]
-    if noise:
-        body += """noise v(out) iph dec 20 1k 1meg 1
-setplot noise1
-wrdata noise.txt inoise_spectrum
-setplot noise2
-let in_rms_na = 1e9*inoise_total
-print in_rms_na
-"""
-        expect.append("in_rms_na")
-    body += f"""op
-let vref_normal = v(vref)
-let rf = (v(in) - v(out))/{probe:g}
-print vref_normal rf
-"""
+
+def weight_run(setup, name, temp):
+    """Unity-gain offsets at the weight codes in the channel's blocks, whose element list the
+    drift's normal-mode runs share."""
+    body = ""
     for code in decks.WEIGHT_CODES:
         body += decks.unity_offset(setup.vdd, code, f"vos_c{code}")
     body += decks.unity_offset(setup.vdd, decks.RESET_CODE, "vos_half", half=True)
+    expect = ["vos_half"] + [f"vos_c{code}" for code in decks.WEIGHT_CODES]
     values = run(setup, name, setup.preamble(name, temp) + decks.tia() + decks.control(body), expect)
     return parameters(values)
 
@@ -40,37 +26,18 @@ print vref_normal rf
 def parameters(values):
     reset = values[f"vos_c{decks.RESET_CODE}"]
     below = values[f"vos_c{decks.RESET_CODE - 1}"]
-    result = {
+    return {
         "reset_offset": reset,
         "carry_step": reset - below,
         "upper_weights": [values[f"vos_c{code}"] - reset for code in decks.UPPER_CODES],
         "lower_weights": [below - values[f"vos_c{code}"] for code in decks.LOWER_CODES],
         "half_step": values["vos_half"] - reset,
-        "vref": values["vref_normal"],
-        "rf": values["rf"],
     }
-    if "in_rms_na" in values:
-        result["noise_spice_na"] = values["in_rms_na"]
-    return result
 
 
 def offsets(parameters):
     return channel.code_offsets(parameters["reset_offset"], parameters["carry_step"],
                                 parameters["upper_weights"], parameters["lower_weights"])
-
-
-def gain_run(setup, code, current):
-    body = decks.state(setup.vdd, code) + f"""alter vlevel_dec dc = 0
-alter vlevel_decb dc = {setup.vdd:g}
-alter iph dc = {current:g}
-op
-ac dec 1 1 10
-let gain_abs = mag(v(out)/v(inn))
-let gain = gain_abs[0]
-print gain
-"""
-    values = run(setup, "gain", setup.preamble("gain") + decks.gain() + decks.control(body), ["gain"])
-    return values["gain"]
 
 
 def normal_run(setup, name, code, current, temps, reference, reference_temp):
@@ -102,47 +69,196 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
-def model_point(setup, current):
-    weights = weight_run(setup, "weights", current)
-    table = offsets(weights)
-    code = channel.search(table, weights["half_step"])
-    residual = table[code]
-    rf = weights["rf"]
-    gain = gain_run(setup, code, current)
-    noise = read_table(setup.directory / "noise.txt", 1)
-    noise_na = 1e9 * channel.input_noise(noise[:, 0], noise[:, 1])
-    out_model = channel.output(weights["vref"], residual, current, rf, gain)
+# BLOCK RUNS
+def unity_run(setup):
+    """Unity-gain offsets of the core alone at the weight codes, and the half-step unit at 64."""
+    body = ""
+    for code in decks.WEIGHT_CODES:
+        body += decks.levels(setup.vdd, code) + f"op\nlet vos_c{code} = v(out) - v(vref)\nprint vos_c{code}\n"
+    body += decks.levels(setup.vdd, decks.RESET_CODE, dec=1) + "op\nlet vos_half = v(out) - v(vref)\nprint vos_half\n"
+    expect = [f"vos_c{code}" for code in decks.WEIGHT_CODES] + ["vos_half"]
+    values = run(setup, "unity", setup.preamble("unity") + decks.unity() + decks.control(body), expect)
+    return parameters(values)
 
-    transistors = normal_run(setup, "tia", code, current, [setup.temp], weights["reset_offset"],
-                             setup.temp)[setup.temp]
+
+def feedback_run(setup, vin, currents):
+    """Chord resistance of the feedback block alone, IN held at vin, at each current."""
+    body = ""
+    for index, current in enumerate(currents):
+        body += f"alter iload dc = {current:g}\nop\nlet rf_{index} = (v(in) - v(out))/{current:g}\nprint rf_{index}\n"
+    expect = [f"rf_{index}" for index in range(len(currents))]
+    values = run(setup, "feedback", setup.preamble("feedback") + decks.feedback(vin) + decks.control(body), expect)
+    return [values[f"rf_{index}"] for index in range(len(currents))]
+
+
+def noise_run(setup, current):
+    """VREF and the input-referred noise of the core, feedback network and switches in normal mode
+    at the reset code."""
+    body = decks.state(setup.vdd, decks.RESET_CODE, "normal", max(current, 1e-6)) + """op
+let vref_normal = v(vref)
+print vref_normal
+noise v(out) iph dec 20 1k 1meg 1
+setplot noise1
+wrdata noise.txt inoise_spectrum
+setplot noise2
+let in_rms_na = 1e9*inoise_total
+print in_rms_na
+"""
+    values = run(setup, "noise", setup.preamble("noise") + decks.tia() + decks.control(body),
+                 ["vref_normal", "in_rms_na"])
+    spectrum = read_table(setup.directory / "noise.txt", 1)
+    return values["vref_normal"], 1e9 * channel.input_noise(spectrum[:, 0], spectrum[:, 1]), values["in_rms_na"]
+
+
+def gain_run(setup, code, current, name="gain"):
+    body = decks.levels(setup.vdd, code) + f"""alter iph dc = {current:g}
+op
+ac dec 1 1 10
+let gain_abs = mag(v(out)/v(inn))
+let gain = gain_abs[0]
+print gain
+"""
+    values = run(setup, name, setup.preamble(name) + decks.gain() + decks.control(body), ["gain"])
+    return values["gain"]
+
+
+def decide_codes(centre):
+    """Trial codes on both sides of centre. The first only sets the history, so each later one
+    follows a decide phase on the other side of the threshold, as late in the search."""
+    centre = min(max(centre, 1), channel.CODES - 2)
+    return [centre + 1, centre - 1, centre + 1]
+
+
+def decide_run(setup, table, codes):
+    """OUT - VREF at each strobe of the channel's top with the controller's outputs played back.
+    The part's own offset at the first code is its normal-mode offset at the operating point, and
+    the unity-gain table gives the steps from there, because a mismatch sample of this deck is
+    another part than that of the unity-gain run."""
+    body = f"""save v(out) v(vref) v(in) v(xdut.strobe)
+tran 10n {decks.decide_stop(codes):.9g}
+let vos_first = v(in)[0] - v(vref)[0]
+print vos_first
+wrdata decide.txt v(out) v(vref) v(xdut.strobe)
+"""
+    top = setup.root / "ip" / "ermtrimtia.spice"
+    deck = setup.preamble("decide") + decks.decide(setup.vdd, top, codes) + decks.control(body)
+    values = run(setup, "decide", deck, ["vos_first"])
+    trace = read_table(setup.directory / "decide.txt", 3)
+    time = trace[:, 0]
+    strobes = measure.rising_edges(time, trace[:, 5], setup.vdd / 2)
+    if strobes.size != len(codes):
+        raise SimulationError(f"decide: {strobes.size} strobes for {len(codes)} decisions")
+    at_strobe = measure.sample_at(time, trace[:, 1] - trace[:, 3], strobes)
+    static = values["vos_first"] + table[codes] - table[codes[0]]
+    return {"decide_codes": [int(code) for code in codes], "decide_strobe_v": at_strobe.tolist(),
+            "decide_static": static.tolist(), "decide_first_offset": values["vos_first"]}
+
+
+def latch_run(setup):
+    """The latch's threshold in OUT - VREF, the middle of the rising and falling staircases of the
+    latch bench's own deck."""
+    source = setup.root / "benches" / "latch_timing.sp"
+    try:
+        deck = decks.project_deck(source.read_text(), {"latch.spice": None})
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"latch: {error}") from None
+    values = run(setup, "latch", setup.preamble("latch") + deck, ["latch_offset_up_mv", "latch_offset_down_mv"])
+    return 0.5e-3 * (values["latch_offset_up_mv"] + values["latch_offset_down_mv"])
+
+
+def channel_run(setup):
+    """The channel bench's own deck, calibrated by the controller in d_cosim."""
+    source = setup.root / "benches" / "channel.sp"
+    controller = setup.directory / "sarctl.spice"
+    try:
+        text = source.read_text()
+        controller.write_text((setup.root / "ip" / "sarctl.spice").read_text().replace("$ROOT", str(setup.root)))
+        deck = decks.project_deck(text, {"ermtrimtia.spice": setup.root / "ip" / "ermtrimtia.spice",
+                                         "sarctl.spice": controller})
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"channel: {error}") from None
+    return run(setup, "channel", setup.preamble("channel") + deck, CHANNEL_FIGURES)
+
+
+# MODEL
+def blocks(setup, current):
+    """Every block run that the model takes a parameter from, at the run's corner and sample."""
+    unity = unity_run(setup)
+    table = offsets(unity)
+    vref, noise_na, noise_spice_na = noise_run(setup, current)
+    currents = [CHANNEL_CURRENT] if current == CHANNEL_CURRENT else [CHANNEL_CURRENT, current]
+    rf = feedback_run(setup, decks.VREF_LEVEL, currents)
+
+    ideal = channel.search(table, unity["half_step"])
+    decide = decide_run(setup, table, decide_codes(ideal))
+    latch_level = latch_run(setup)
+
+    # the first trial's unity-gain phase starts from normal mode, so it is left out of the fit
+    gain, threshold, shift = channel.decision_shift(decide["decide_static"][1:], decide["decide_strobe_v"][1:],
+                                                    latch_level, unity["half_step"])
+    record = dict(unity, **decide, vref=vref, rf=rf[0], rf_at_current=rf[-1], noise_na=noise_na,
+                  noise_spice_na=noise_spice_na, decide_gain=gain, decide_threshold=threshold,
+                  latch_level=latch_level, shift=shift, ideal_code=ideal, current=current,
+                  corner=setup.corner, seed=setup.seed)
+    return record, table
+
+
+def predict(setup, record, table, current, rf, name):
+    code = channel.search(table, record["half_step"], record["shift"])
+    gain = gain_run(setup, code, current, name)
+    return code, gain, channel.output(record["vref"], table[code], current, rf, gain)
+
+
+def model_point(setup, current):
+    record, table = blocks(setup, current)
+    code, gain, out_model = predict(setup, record, table, current, record["rf_at_current"], "gain")
+    if current == CHANNEL_CURRENT:
+        out_at_plateau = out_model
+    else:
+        out_at_plateau = predict(setup, record, table, CHANNEL_CURRENT, record["rf"], "gain_plateau")[2]
+    measured = channel_run(setup)
+
     step = (table[-1] - table[0]) / (channel.CODES - 1)
     figures = {
         "code": code,
-        "untrimmed_mv": 1e3 * weights["reset_offset"],
+        "ideal_code": record["ideal_code"],
+        "untrimmed_mv": 1e3 * record["reset_offset"],
         "step_mv": 1e3 * step,
         "dnl_worst_lsb": float(np.max(np.abs(channel.dnl(table)))),
-        "half_step_mv": 1e3 * weights["half_step"],
-        "residual_mv": 1e3 * residual,
-        "rf_kohm": 1e-3 * rf,
+        "half_step_mv": 1e3 * record["half_step"],
+        "decide_gain": record["decide_gain"],
+        "decide_threshold_mv": 1e3 * record["decide_threshold"],
+        "latch_level_mv": 1e3 * record["latch_level"],
+        "shift_mv": 1e3 * record["shift"],
+        "residual_mv": 1e3 * table[code],
+        "rf_kohm": 1e-3 * record["rf"],
         "gain_db": 20 * np.log10(gain),
-        "noise_na": noise_na,
-        "noise_rf_na": 1e9 * channel.resistor_noise(rf, setup.temp),
-        "noise_spice_na": weights["noise_spice_na"],
+        "noise_na": record["noise_na"],
+        "noise_rf_na": 1e9 * channel.resistor_noise(record["rf_at_current"], setup.temp),
+        "noise_spice_na": record["noise_spice_na"],
         "out_model_v": out_model,
-        "out_transistor_v": transistors["out_normal"],
-        "error_mv": 1e3 * abs(out_model - transistors["out_normal"]),
+        "out_model_plateau_v": out_at_plateau,
+        "out_channel_v": measured["out_mid_v"],
+        "channel_code": measured["code"],
+        "channel_offset_mv": measured["offset_signed_mv"],
+        "error_mv": 1e3 * abs(out_at_plateau - measured["out_mid_v"]),
     }
-    record = dict(weights, code=code, gain=gain, current=current, corner=setup.corner, seed=setup.seed,
-                  figures=figures)
-    (setup.directory / "model.json").write_text(json.dumps(record, indent=1))
+    record.update(code=code, gain=gain, channel=measured, figures=figures, cpu_s=setup.cpu)
+    (setup.directory / "model.json").write_text(json.dumps(record, indent=1, default=float))
     return figures
 
 
+def feedback_point(setup):
+    """The model's reading of Rf on its own, from the same deck at the channel's plateau."""
+    return {"rf_kohm": 1e-3 * feedback_run(setup, decks.VREF_LEVEL, [CHANNEL_CURRENT])[0]}
+
+
+# DRIFT
 def drift(setup, hot=105.0, cold=-40.0):
     calibration_temp = 27.0
-    cool = weight_run(setup, "weights_27", 0.0, calibration_temp, noise=False)
+    cool = weight_run(setup, "weights_27", calibration_temp)
     code = channel.search(offsets(cool), cool["half_step"])
-    warm = weight_run(setup, "weights_105", 0.0, hot, noise=False)
+    warm = weight_run(setup, "weights_105", hot)
     model_drift = (offsets(warm)[code] - offsets(cool)[code]) / (hot - calibration_temp)
 
     reads = normal_run(setup, "r7", code, 0.0, [cold, calibration_temp, hot], cool["reset_offset"],
@@ -164,7 +280,7 @@ def drift(setup, hot=105.0, cold=-40.0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.bench")
-    parser.add_argument("bench", choices=["model", "drift"])
+    parser.add_argument("bench", choices=["model", "feedback", "drift"])
     parser.add_argument("--current", type=float, default=7.5e-6, help="photocurrent (A)")
     arguments = parser.parse_args(argv)
     import os
@@ -174,6 +290,8 @@ def main(argv=None):
         setup = Setup()
         if arguments.bench == "model":
             figures = model_point(setup, arguments.current)
+        elif arguments.bench == "feedback":
+            figures = feedback_point(setup)
         else:
             figures = drift(setup)
     except (SimulationError, ValueError) as error:

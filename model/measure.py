@@ -117,3 +117,51 @@ def rms_noise(freq, density, f_low, f_high):
         else:
             total += p0 * f0 / (exponent + 1) * ((f1 / f0) ** (exponent + 1) - 1)
     return float(np.sqrt(total))
+
+
+def rising_edges(time, signal, level):
+    """Times at which signal rises through level, interpolated linearly."""
+    time, signal = _vectors(time, signal)
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not run backwards")
+    above = signal >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sample_at(time, signal, times):
+    """signal at each of times, interpolated linearly; every time must lie inside the record."""
+    time, signal = _vectors(time, signal)
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not run backwards")
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if times.size == 0 or not np.all(np.isfinite(times)):
+        raise ValueError("no finite sampling times")
+    if np.any(times < time[0]) or np.any(times > time[-1]):
+        raise ValueError("a sampling time lies outside the record")
+    return np.interp(times, time, signal)
+
+
+def zero_crossing(x, y, span=0.6):
+    """Slope of y against x and the x where the line through them crosses zero.
+
+    Points with |y| at or beyond span (V) are left out, since the output there has left its
+    linear range. y must rise with x.
+    """
+    x, y = _vectors(x, y)
+    inside = np.abs(y) < span
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two points inside the linear range")
+    if np.ptp(x[inside]) == 0:
+        raise ValueError("x does not vary inside the linear range")
+    slope, intercept = np.polyfit(x[inside], y[inside], 1)
+    if slope <= 0:
+        raise ValueError("y does not rise with x")
+    return float(slope), float(-intercept / slope)
+
+
+def mean_and_sigma(values):
+    """Mean and sample standard deviation."""
+    values = _vectors(values)[0]
+    return float(values.mean()), float(values.std(ddof=1))

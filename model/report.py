@@ -6,22 +6,30 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import norm
 
-from . import channel
+from . import channel, measure
 
 LIMIT_MV = 0.6
 
 LABELS = {
-    "code": ("Code found by the search", ""),
+    "code": ("Code found by the model's search", ""),
+    "ideal_code": ("Code with no decision error", ""),
     "untrimmed_mv": ("Offset at the reset code", "mV"),
     "step_mv": ("Mean trim step", "mV"),
     "dnl_worst_lsb": ("Largest step error", "LSB"),
     "half_step_mv": ("Half-step unit, input-referred", "mV"),
+    "decide_gain": ("Gain at the strobe", "V/V"),
+    "decide_threshold_mv": ("Offset at which OUT crosses VREF at the strobe", "mV"),
+    "latch_level_mv": ("Latch threshold, OUT - VREF", "mV"),
+    "shift_mv": ("Threshold shift of the decisions", "mV"),
     "residual_mv": ("Offset left by the search", "mV"),
-    "rf_kohm": ("Feedback resistance", "kOhm"),
+    "rf_kohm": ("Feedback resistance at 7.5 uA", "kOhm"),
     "gain_db": ("Op-amp gain loaded by the feedback network", "dB"),
     "out_model_v": ("OUT from the model", "V"),
-    "out_transistor_v": ("OUT from the transistors at that code", "V"),
-    "error_mv": ("Model less transistors, magnitude", "mV"),
+    "out_model_plateau_v": ("OUT from the model at 7.5 uA", "V"),
+    "out_channel_v": ("OUT of the channel at its 7.5 uA plateau", "V"),
+    "channel_code": ("Code found by the channel's controller", ""),
+    "channel_offset_mv": ("Channel offset after calibration, dark", "mV"),
+    "error_mv": ("Model less channel at 7.5 uA, magnitude", "mV"),
     "noise_na": ("Input-referred noise, 1 kHz to 1 MHz", "nA"),
     "noise_rf_na": ("Rf's own thermal noise over the band", "nA"),
     "noise_spice_na": (".noise's own integral, for comparison", "nA"),
@@ -36,14 +44,18 @@ def records(folder):
 
 
 def point(folder):
-    found = records(folder)
+    # a sample run holds the nominal run as well, the only one without a seed
+    found = [record for record in records(folder) if not record.get("seed")]
     if len(found) != 1:
-        raise ValueError(f"expected one run under {folder}, found {len(found)}")
+        raise ValueError(f"expected one nominal run under {folder}, found {len(found)}")
     record = found[0]
     print(f"Error and noise model at {record['corner']}, {1e6 * record['current']:g} uA")
     for name, (label, unit) in LABELS.items():
         value = record["figures"][name]
         print(f"  {label:<46} {value:>12.6g} {unit}")
+    cpu = record.get("cpu_s", {})
+    print("CPU seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items())
+          + f", total {sum(cpu.values()):.1f}")
 
 
 def spreads(found):
@@ -52,7 +64,7 @@ def spreads(found):
         return values.mean(axis=0), values.std(axis=0, ddof=1)
 
     result = {}
-    for name in ("reset_offset", "carry_step", "half_step"):
+    for name in channel.SCALARS:
         result[name] = np.array(pair([record[name] for record in found]))
     for name in ("upper_weights", "lower_weights"):
         mean, sigma = pair([record[name] for record in found])
@@ -72,55 +84,66 @@ def seeds(folder, count, samples, corner, command, out, offsets=None):
     codes, residuals = channel.monte_carlo(spread, count, seed=1)
     magnitude = 1e3 * np.abs(residuals)
     passing = np.count_nonzero(magnitude <= LIMIT_MV)
-    mean, sigma = residuals.mean(), residuals.std(ddof=1)
+    mean, sigma = measure.mean_and_sigma(residuals)
     outside = norm.sf(LIMIT_MV * 1e-3, mean, sigma) + norm.cdf(-LIMIT_MV * 1e-3, mean, sigma)
-    block_residuals = np.array([record["figures"]["residual_mv"] for record in found])
+
+    # the channel's own calibrated offsets over the same samples, beside the model's spread
+    sampled = np.array([record["figures"]["channel_offset_mv"] for record in found])
+    sampled_mean, sampled_sigma = measure.mean_and_sigma(sampled)
+    sampled_codes = np.array([record["figures"]["channel_code"] for record in found])
 
     rows = [
-        ("Mean of the calibrated offset", f"{1e3 * residuals.mean():.4f} mV"),
-        ("Sigma of the calibrated offset", f"{1e3 * residuals.std(ddof=1):.4f} mV"),
-        ("Worst magnitude", f"{magnitude.max():.4f} mV"),
-        (f"Yield against {LIMIT_MV} mV", f"{passing} of {count} ({100 * passing / count:.1f} %)"),
-        ("Codes found", f"{codes.min()} to {codes.max()}"),
-        ("Share outside the limit from a normal fit", f"{outside:.2e}"),
+        ("Mean of the calibrated offset (mV)", f"{1e3 * mean:+.4f}", f"{sampled_mean:+.4f}"),
+        ("Sigma of the calibrated offset (mV)", f"{1e3 * sigma:.4f}", f"{sampled_sigma:.4f}"),
+        ("Worst magnitude (mV)", f"{magnitude.max():.4f}", f"{np.abs(sampled).max():.4f}"),
+        (f"Within {LIMIT_MV} mV", f"{passing} of {count} ({100 * passing / count:.1f} %)",
+         f"{np.count_nonzero(np.abs(sampled) <= LIMIT_MV)} of {samples}"),
+        ("Codes found", f"{codes.min()} to {codes.max()}", f"{sampled_codes.min():.0f} to {sampled_codes.max():.0f}"),
+        ("Share outside the limit from a normal fit", f"{outside:.2e}", ""),
     ]
     inputs = [
         ("Offset at code 64", spread["reset_offset"]),
         ("Major carry step (63 to 64)", spread["carry_step"]),
         ("Half-step unit", spread["half_step"]),
+        ("Threshold shift of the decisions", spread["shift"]),
     ] + [(f"Bit {bit} weight, from 64", spread["upper_weights"][bit]) for bit in range(channel.BITS - 1)]
+    title = f"Calibrated offset over {count} model seeds at {corner}"
     lines = [
-        f"Calibrated offset over {count} model seeds at {corner}",
-        "=" * len(f"Calibrated offset over {count} model seeds at {corner}"),
+        title,
+        "=" * len(title),
         "",
-        f"This record is generated by ``{command}`` (model/report.py). Its figures come from the model,",
-        "not from the transistors. The model's Monte Carlo draws each parameter below independently and",
-        f"normally, with the mean and sigma measured over {samples} fixed-seed mismatch samples of the block",
-        f"runs (extracted core, schematic feedback network and switches) at {corner}. Correlations between",
-        "the parameters are not carried, and the spread of the sigma itself over so few samples is not",
-        "included.",
+        f"This record is generated by ``{command}`` (model/report.py). The model column comes from the",
+        "model's Monte Carlo, which draws each parameter below independently and normally, with the mean",
+        f"and sigma measured over {samples} fixed-seed mismatch samples of the model bench's block runs at",
+        f"{corner} (extracted core, schematic feedback network, switches and latch). The channel column",
+        "comes from the channel bench's own deck, calibrated by its controller, which the model bench runs",
+        "in each of those samples (extracted core). A seed draws mismatch in element order, so every deck",
+        "of one sample is another part, and the two columns are compared as distributions only.",
+        "Correlations between the parameters are not carried, and the spread of the sigma itself over so",
+        "few samples is not included.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Figure",
-        "     - Value",
+        f"     - Model, {count} seeds",
+        f"     - Channel, {samples} samples",
     ]
-    for label, value in rows:
-        lines += [f"   * - {label}", f"     - {value}"]
+    for label, modelled, measured in rows:
+        lines += [f"   * - {label}", f"     - {modelled}", f"     - {measured}"]
     lines += ["", "The parameters, input-referred:", "", ".. list-table::", "   :header-rows: 1", "",
               "   * - Parameter", "     - Mean (mV)", "     - Sigma (mV)"]
-    for label, (mean, sigma) in inputs:
-        lines += [f"   * - {label}", f"     - {1e3 * mean:.4f}", f"     - {1e3 * sigma:.4f}"]
-    lines += ["", f"The block samples' own calibrated offsets, from the model at each sample, lie between "
-              f"{block_residuals.min():.4f} mV and {block_residuals.max():.4f} mV.", ""]
+    for label, (parameter_mean, parameter_sigma) in inputs:
+        lines += [f"   * - {label}", f"     - {1e3 * parameter_mean:.4f}", f"     - {1e3 * parameter_sigma:.4f}"]
+    lines.append("")
     Path(out).write_text("\n".join(lines))
     if offsets:
         Path(offsets).parent.mkdir(parents=True, exist_ok=True)
         table = ["seed,code,offset_mv"] + [f"{index + 1},{code},{1e3 * residual:.6f}"
                                             for index, (code, residual) in enumerate(zip(codes, residuals))]
         Path(offsets).write_text("\n".join(table) + "\n")
-    print("\n".join(f"{label}: {value}" for label, value in rows))
+    print(f"{'':<44} {'model':>22} {'channel':>12}")
+    print("\n".join(f"{label:<44} {modelled:>22} {measured:>12}" for label, modelled, measured in rows))
 
 
 def main(argv=None):

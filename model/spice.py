@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -31,6 +32,9 @@ class Setup:
         except KeyError as missing:
             raise SimulationError(f"{missing.args[0]} is not set; run through signoff") from None
         self.seed = environ.get("SIGNOFF_SEED", "")
+        self.cpu = {}
+        # signoff starts a command bench in the project's root
+        self.root = Path.cwd().resolve()
         pdk = environ.get("PDK_ROOT", "/opt/pdk")
         self.cells = f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         for path in (self.header, self.netlist, self.cells):
@@ -45,13 +49,20 @@ class Setup:
         return "\n".join(lines) + "\n"
 
 
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(setup, name, deck, expect):
     """Runs one deck in the run folder and returns the values it printed."""
     directory = setup.directory
     (directory / ".spiceinit").write_text(SPICEINIT)
     path = directory / f"{name}.sp"
     path.write_text(deck)
+    before = _children_cpu()
     result = subprocess.run(["ngspice", "-b", path.name], cwd=directory, capture_output=True, text=True)
+    setup.cpu[name] = _children_cpu() - before
     log = result.stdout + result.stderr
     (directory / f"{name}.log").write_text(log)
     if result.returncode != 0:

@@ -53,6 +53,49 @@ def test_search_without_half_step_truncates():
         assert -STEP < residual <= 0
 
 
+@pytest.mark.parametrize("shift, code", [(0.0, 64), (0.1e-3, 64), (0.2e-3, 65), (-0.2e-3, 63)])
+def test_search_threshold_shift(shift, code):
+    # untrimmed 0.05 mV: the shift moves the threshold up from half a step
+    assert channel.search(ideal(0.05e-3), -STEP / 2, shift) == code
+
+
+def test_search_shift_offsets_the_residual():
+    shift = 0.1e-3
+    for untrimmed in np.linspace(-5e-3, 5e-3, 501):
+        code, residual = channel.calibrate(untrimmed, STEP, IDEAL, IDEAL, -STEP / 2, shift)
+        assert -STEP / 2 + shift - 1e-12 <= residual <= STEP / 2 + shift + 1e-12
+
+
+# DECISION SHIFT
+TRIALS = np.array([-0.3e-3, 0.3e-3, 0.05e-3, -0.1e-3])
+
+
+def test_decision_shift_is_zero_with_the_half_step_alone():
+    gain, threshold, shift = channel.decision_shift(TRIALS, 600 * (TRIALS - STEP / 2), 0.0, -STEP / 2)
+    assert gain == pytest.approx(600)
+    assert threshold == pytest.approx(STEP / 2)
+    assert shift == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_decision_shift_of_a_kick(order):
+    # 120 mV below at the strobe keeps trials up to 0.2 mV higher at 600 V/V
+    strobe = 600 * (TRIALS - STEP / 2) - 0.12
+    shift = channel.decision_shift(TRIALS[order], strobe[order], 0.0, -STEP / 2)[2]
+    assert shift == pytest.approx(0.2e-3)
+
+
+@pytest.mark.parametrize("level, shift", [(6e-3, 10e-6), (-6e-3, -10e-6)])
+def test_decision_shift_of_the_latch(level, shift):
+    assert channel.decision_shift(TRIALS, 600 * (TRIALS - STEP / 2), level, -STEP / 2)[2] == pytest.approx(shift)
+
+
+@pytest.mark.parametrize("level, half_step", [(np.nan, -STEP / 2), (0.0, np.inf)])
+def test_decision_shift_rejects_bad_levels(level, half_step):
+    with pytest.raises(ValueError):
+        channel.decision_shift(TRIALS, 600 * TRIALS, level, half_step)
+
+
 @pytest.mark.parametrize("untrimmed, code", [(40e-3, 0), (-40e-3, 127)])
 def test_search_stops_at_the_ends(untrimmed, code):
     assert channel.search(ideal(untrimmed), -STEP / 2) == code
@@ -88,6 +131,7 @@ def spread(untrimmed_sigma, weight_sigma):
         "reset_offset": (0.0, untrimmed_sigma),
         "carry_step": (STEP, weight_sigma * STEP),
         "half_step": (-STEP / 2, 0.0),
+        "shift": (0.0, 0.0),
         "upper_weights": np.column_stack((IDEAL, weight_sigma * IDEAL)),
         "lower_weights": np.column_stack((IDEAL, weight_sigma * IDEAL)),
     }
@@ -103,6 +147,13 @@ def test_monte_carlo_repeats_with_its_seed():
     first = channel.monte_carlo(spread(2e-3, 0.05), 50, seed=7)[1]
     second = channel.monte_carlo(spread(2e-3, 0.05), 50, seed=7)[1]
     assert np.array_equal(first, second)
+
+
+def test_monte_carlo_carries_the_shift():
+    parameters = spread(2e-3, 0.0)
+    parameters["shift"] = (0.1e-3, 0.0)
+    residuals = channel.monte_carlo(parameters, 500, seed=3)[1]
+    assert residuals.mean() == pytest.approx(0.1e-3, abs=0.02e-3)
 
 
 def test_monte_carlo_needs_every_spread():

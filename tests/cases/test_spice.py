@@ -11,12 +11,15 @@ def test_setup_needs_signoff_environment():
 class Folder:
     def __init__(self, path):
         self.directory = path
+        self.cpu = {}
 
 
 def test_run_reads_printed_values(tmp_path):
     deck = "* divider\nv1 a 0 1.8\nr1 a b 3k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
-    values = run(Folder(tmp_path), "divider", deck, ["half"])
+    folder = Folder(tmp_path)
+    values = run(folder, "divider", deck, ["half"])
     assert values["half"] == pytest.approx(0.45, rel=1e-9)
+    assert folder.cpu["divider"] >= 0
     with pytest.raises(SimulationError):
         run(Folder(tmp_path), "divider", deck, ["missing"])
 
