@@ -50,12 +50,14 @@ def point(folder):
         raise ValueError(f"expected one nominal run under {folder}, found {len(found)}")
     record = found[0]
     print(f"Error and noise model at {record['corner']}, {1e6 * record['current']:g} uA")
+    print("Model figures, except the channel's OUT, code and offset, which its own deck gives on the extracted core")
     for name, (label, unit) in LABELS.items():
         value = record["figures"][name]
         print(f"  {label:<46} {value:>12.6g} {unit}")
-    cpu = record.get("cpu_s", {})
-    print("CPU seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items())
-          + f", total {sum(cpu.values()):.1f}")
+    cpu = record.get("cpu_s")
+    if cpu:
+        print("CPU seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items())
+              + f", total {sum(cpu.values()):.1f}")
 
 
 def spreads(found):
