@@ -17,6 +17,7 @@ OFFSET_LIMIT_MV = 0.6
 # command benches, by what they judge
 COMMAND_TAGS = {
     "model": "model and extracted core",
+    "model_feedback": "model, schematic feedback block",
     "drift": "model",
     "sar_bench": "RTL",
     "sar_reset": "RTL",
