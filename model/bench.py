@@ -129,18 +129,28 @@ def decide_codes(centre):
     return [centre + 1, centre - 1, centre + 1]
 
 
-def decide_run(setup, table, codes):
+def decide_run(setup, table, half_step):
     """OUT - VREF at each strobe of the channel's top with the controller's outputs played back.
-    The part's own offset at the first code is its normal-mode offset at the operating point, and
-    the unity-gain table gives the steps from there, because a mismatch sample of this deck is
-    another part than that of the unity-gain run."""
+
+    A mismatch sample of this deck is another part than that of the unity-gain run, so its offsets
+    are the part's own normal-mode offset at one code plus the unity-gain table's steps from there.
+    An operating point at the reset code places the trials around the part's own rounding code, and
+    the transient's operating point gives the offset at its first trial.
+    """
+    top = setup.root / "ip" / "ermtrimtia.spice"
+    probe = [decks.RESET_CODE] * len(decide_codes(decks.RESET_CODE))
+    body = "op\nlet vos_reset = v(in) - v(vref)\nprint vos_reset\n"
+    deck = setup.preamble("decide_op") + decks.decide(setup.vdd, top, probe) + decks.control(body)
+    reset = run(setup, "decide_op", deck, ["vos_reset"])["vos_reset"]
+    centre = channel.search(reset + table - table[decks.RESET_CODE], half_step)
+    codes = decide_codes(centre)
+
     body = f"""save v(out) v(vref) v(in) v(xdut.strobe)
 tran 10n {decks.decide_stop(codes):.9g}
 let vos_first = v(in)[0] - v(vref)[0]
 print vos_first
 wrdata decide.txt v(out) v(vref) v(xdut.strobe)
 """
-    top = setup.root / "ip" / "ermtrimtia.spice"
     deck = setup.preamble("decide") + decks.decide(setup.vdd, top, codes) + decks.control(body)
     values = run(setup, "decide", deck, ["vos_first"])
     trace = read_table(setup.directory / "decide.txt", 3)
@@ -151,7 +161,8 @@ wrdata decide.txt v(out) v(vref) v(xdut.strobe)
     at_strobe = measure.sample_at(time, trace[:, 1] - trace[:, 3], strobes)
     static = values["vos_first"] + table[codes] - table[codes[0]]
     return {"decide_codes": [int(code) for code in codes], "decide_strobe_v": at_strobe.tolist(),
-            "decide_static": static.tolist(), "decide_first_offset": values["vos_first"]}
+            "decide_static": static.tolist(), "decide_reset_offset": reset,
+            "decide_first_offset": values["vos_first"]}
 
 
 def latch_run(setup):
@@ -190,7 +201,7 @@ def blocks(setup, current):
     rf = feedback_run(setup, decks.VREF_LEVEL, currents)
 
     ideal = channel.search(table, unity["half_step"])
-    decide = decide_run(setup, table, decide_codes(ideal))
+    decide = decide_run(setup, table, unity["half_step"])
     latch_level = latch_run(setup)
 
     # the first trial's unity-gain phase starts from normal mode, so it is left out of the fit
