@@ -154,28 +154,38 @@ CI runs `.ci/run`, which installs what is missing and calls `make check`.
 ## Error and noise model
 
 The Python model in `model/` (numpy and scipy) predicts OUT after calibration as VREF plus the
-offset left by the controller's search, less the photocurrent through Rf reduced by the loop's
-finite gain, and the input-referred noise from the `.noise` density over 1 kHz to 1 MHz. Its
-offset, bit weights, half-step unit, Rf, gain and noise density come from block runs that the
-bench makes at the same corner and sample, and the transistors are then run at the code the model
-found. `doc/model.rst` gives the equations, the runs and the drift bench.
+offset left by its own copy of the controller's search, less the photocurrent through Rf reduced by
+the loop's finite gain, and the input-referred noise from the `.noise` density over 1 kHz to 1 MHz.
+Its offset, bit weights and half-step unit come from the core alone in unity gain, Rf from the
+feedback block alone, and gain and noise from their own decks. The search also takes the decide
+phase's threshold shift, from a short run of the channel's top with the controller's outputs
+played back, and the latch's threshold, from the latch bench's deck. The model bench then runs the
+channel bench's deck, calibrated by the controller, and compares OUT at its 7.5 uA plateau.
+`doc/model.rst` gives the equations, every run and the drift bench.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
 |---|---|---|---|---|---|
-| Model less transistors at 7.5 uA (mV) | <= 0.5 | 0.0011 | 0.0002 | 0.0030 | met |
+| Model less channel at 7.5 uA (mV) | <= 0.5 | 0.0008 | 0.0012 | 0.0026 | met |
+| Code found by the model / by the controller | | 66 / 66 | 66 / 66 | 66 / 66 | |
+| Threshold shift of the decisions, model (mV) | printed | +0.196 | +0.179 | +0.098 | |
 | Feedback resistance read by the model (kOhm) | 39.4 to 40.6 at tt | 40.01 | 43.77 | 36.09 | met |
 | Offset drift, 27 to 105 C, model, worst of 10 samples (uV/C) | <= 10 | 1.74 | | | stretch, met |
 
-These come from `signoff sim signoff/ermtrimtia.toml model --corner CORNER` and
-`signoff sim signoff/ermtrimtia.toml drift --corner tt_1v80_27`, one corner at a time, on the
-extracted core with the feedback network and switches as schematic. The CI run of commit 7f4ad40
-gave the same figures (see Results). The median drift of the ten samples is 1.50 uV/C.
+The first four rows come from `signoff sim signoff/ermtrimtia.toml model --corner CORNER --samples 0`,
+one corner at a time (model, and the channel's deck on the extracted core with the feedback network,
+switches and latch as schematic), at commit 74123bd for ss_1v62_m40 and ff_1v98_105 and at commits
+172b423 and 74123bd, with the same figures, for tt_1v80_27. The three runs take about 19 CPU-minutes,
+12 of them in the channel's deck. The drift row comes from `signoff sim signoff/ermtrimtia.toml drift
+--corner tt_1v80_27` at commit e52eb15 and was not rerun. The median drift of its ten samples is
+1.50 uV/C. `doc/model_seeds_tt_1v80_27.rst` puts the model's spread over 1000 seeds beside the
+channel's ten samples (calibrated offset +0.204 mV mean and 0.072 mV sigma against +0.222 mV and
+0.056 mV).
 
 | Command | What it does |
 |---|---|
 | `make model-test` | the pytest tests of the model and its measurement functions, in `tests/cases/`; `make check` runs them first |
-| `make model CORNER=ss_1v62_m40 IIN=7.5e-6` | runs the model bench at one point and prints the model |
-| `make model CORNER=ss_1v62_m40 IIN=7.5e-6 SEEDS=1000` | also runs ten block samples and writes the model's Monte Carlo of the calibrated offset into `doc/model_seeds_CORNER.rst` |
+| `make model CORNER=ss_1v62_m40 IIN=7.5e-6` | runs the model bench at one point and prints the model beside the channel |
+| `make model CORNER=ss_1v62_m40 IIN=7.5e-6 SEEDS=1000` | also runs ten mismatch samples and writes the model's Monte Carlo of the calibrated offset beside the channel's ten samples into `doc/model_seeds_CORNER.rst` |
 
 The planted fault `feedback_resistor_short` shortens the feedback resistor and is caught by the
-model's own reading of Rf.
+model's own reading of Rf, which the bench `model_feedback` gives alone.
