@@ -237,7 +237,9 @@ wiring, and found one fault.
        79 s, and one trim run about 204 s against 65 s (reviewer's runs on a loaded host).
      - erodes the 30-minute aim of CI, no row fails
      - The trim bench runs on KLU with straight gmin stepping (same figures to eight digits, about
-       110 to 125 s a run). Every point of its sweep still ends in gmin stepping, which stays open.
+       110 to 125 s a run). Every point of its sweep still ended in gmin stepping. Since then the
+       bench is a command that seeds nodesets from one operating point, and no point falls back
+       (Design failures, Trim bench time).
      - CI run from a clean clone of commit 048a51d took 66.6 minutes on a host shared with other runs, over the 30-minute aim.
 
 What the reader checked and found holding: cascode margin 67.6 mV and unit margin 61 mV at
