@@ -77,21 +77,22 @@ trim-seeds:
 
 # CALIBRATED OFFSET OVER SEEDS
 # The channel on the extracted core with 100 fixed seeds at each corner, beside the model's spread
-# there. signoff sim exits non-zero when a sample misses a row, so each run's status is ignored and
+# there. The seeds are signoff's default ones, so the first ten are the sign-off run's samples.
+# signoff sim exits non-zero when a sample misses a row, so each run's status is ignored and
 # offset_seeds.py fails instead when a run is missing or a figure cannot be read.
 OFFSET_SEED_CORNERS := ff_1v98_105 tt_1v80_27
 OFFSET_SEEDS ?= 100
 offset-seeds: cosim layout-gds
 	mkdir -p build/offset_seeds
 	for corner in $(OFFSET_SEED_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) channel --corner $$corner --samples $(OFFSET_SEEDS) --seed 1 -j $(JOBS) \
+	  $(SIGNOFF) sim $(CONFIG) channel --corner $$corner --samples $(OFFSET_SEEDS) -j $(JOBS) \
 	    --out build/offset_seeds/$$corner > build/offset_seeds/$$corner.log 2>&1; \
 	  tail -n 1 build/offset_seeds/$$corner.log; \
 	  $(MAKE) model CORNER=$$corner IIN=7.5e-6 SEEDS=1000 && cp build/model/offsets.csv build/offset_seeds/model_$$corner.csv; \
 	done
 	$(PYTHON) scripts/offset_seeds.py --runs build/offset_seeds --corners $(subst $(space),$(comma),$(OFFSET_SEED_CORNERS)) \
-	  --samples $(OFFSET_SEEDS) --seed 1 $(foreach corner,$(OFFSET_SEED_CORNERS),--model $(corner)=build/offset_seeds/model_$(corner).csv) \
-	  --command "signoff sim $(CONFIG) channel --corner CORNER --samples $(OFFSET_SEEDS) --seed 1 -j JOBS --out build/offset_seeds/CORNER" \
+	  --samples $(OFFSET_SEEDS) $(foreach corner,$(OFFSET_SEED_CORNERS),--model $(corner)=build/offset_seeds/model_$(corner).csv) \
+	  --command "signoff sim $(CONFIG) channel --corner CORNER --samples $(OFFSET_SEEDS) -j JOBS --out build/offset_seeds/CORNER" \
 	  --out doc/offset_seeds.rst --plot doc/offset_seeds.png
 
 # CI TIME

@@ -248,3 +248,92 @@ fs_1v62_105 over codes 0, 64 and 127 at 0 and 15 uA; loop margin 65.1 deg at ff_
 54.8 deg at fs_1v98_m40; calibration without a decision error at tt, ss, ff and fs with a 9 to 11 mV
 input offset; supply 106.0 uA at tt. Mismatch of the cascodes was assessed by hand only (margin about
 2.3 sigma at fs_1v62_105), and the extracted core was not part of that review.
+
+Review of the drawn core
+------------------------
+
+A reader reran the CI's channel deck of commit 473515e at ff_1v98_105 on the extracted core with
+probes, one change at a time, and read the model. The CI run itself had met every locked row, but
+the calibration made wrong decisions that no row saw. The "Channel seeds" run below is
+``signoff sim signoff/ermtrimtia.toml channel --corner C --samples 50`` on the extracted core of
+commit 0562be0, whose seeds 1 to 10 are the sign-off run's ten samples, and "ss samples" the same
+with ten samples at ss_1v62_m40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 22 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R15
+     - At ff_1v98_105 the signed calibrated offsets of ten samples averaged +0.107 mV and six lay
+       beyond half a step. The code lines and the phase switches moved d1 at the start of each
+       decide phase, and the open loop held it to the strobe (a threshold shift of +0.09 to +0.15 mV).
+     - sets the headline at ff
+     - S_ref closes before S_ug opens and the next trial code is applied in the unity-gain phase, all
+       timed by one chain of 18 kit delay gates clocked by CLK and CAL. The Cc switch's devices carry
+       equal channel charge at tt. The latch's kickback, found while checking this fix, is nulled by
+       MOS capacitors driven against the strobe, and the half step is dumped to VREF (Design
+       failures, Calibration decisions).
+     - Channel seeds, first ten at each corner: no wrong decision at tt_1v80_27 (signed mean -0.012
+       mV, worst 0.091 mV) and ss_1v62_m40 (mean +0.004 mV, worst 0.105 mV). At ff_1v98_105 two of ten
+       are wrong (mean -0.045 mV, worst 0.156 mV); the decide threshold still reads 0.07 to 0.09 mV
+       high there, and the ff rows stay open. R9's margin, S_ug after the latch, is 2.55 ns or more at
+       ss and ff and 3.7 ns at tt in every run.
+   * - R16
+     - Four of ten samples at ff were misread by the 0.42/0.15 um latch pair (about 0.07 mV sigma
+       at the input), and a wider pair gave a kickback offset of several mV, because OUT's source is
+       36 kOhm and 1 pF and VREF's 200 Ohm.
+     - wrong decisions at ff
+     - Pair 8/2 um lvt, and an RC on the VREF side (res_high_po 1/110 um, MIM 36 x 36 um) that
+       matches OUT's decide-phase source. latch_timing runs over ten samples and prints the latch's
+       offset, the peak kick and the net kick charge at each input (row latch_offset, at most 10 mV),
+       with a planted fault that puts the matching capacitor on the pin side.
+     - ``signoff sim signoff/ermtrimtia.toml latch_timing`` with ten samples at the three corners,
+       schematic latch: worst offset 6.75, 7.25 and 6.75 mV (tt, ss, ff), net kick charge 10.4 to
+       11.9 fC against 66.9 fC before the MOS capacitors, resolving delay at most 0.74 ns.
+   * - R17
+     - After a decide-phase swing the next unity-gain phase at the same code read up to 0.25 mV
+       differently. The sink gate moved 6 to 14 mV each decide phase behind a 100 kOhm resistor and a
+       bias line shared with the tail.
+     - the op-amp remembered its last decision
+     - The sink has its own diode fed by a copy of IBIAS. The channel bench prints V(nsink) and the
+       unity-gain offset at the end of each unity-gain phase, their spread (nsink_spread_mv) and the
+       largest difference at a repeated code (ug_same_code_mv).
+     - Channel at ff_1v98_105, nominal, extracted: nsink spread 1.86 mV against 6 to 14 mV. The same-code
+       memory is 0.07 to 0.09 mV in most seeds and up to 0.59 mV where the code repeats after a large
+       swing. A doubled sink diode (an experiment, not kept) took the spread to 0.13 mV without
+       changing the wrong ff decision.
+   * - R18
+     - The model's agreement took I x Rf and the residual from the same element list as its
+       transistor answer, so it tested almost nothing.
+     - the model's agreement did not test the model
+     - Rf from the feedback block alone, offsets and weights from the core in unity gain, gain and
+       noise from their own decks, the decide phase's threshold shift and the latch's offset from
+       short block runs. model.error_mv compares the model's OUT at 7.5 uA after its own search with
+       the channel bench's OUT after the controller's calibration (Error and noise model).
+     - Model bench at the three corners, nominal, before the latch change: error_mv 0.0008, 0.0012
+       and 0.0026 mV (tt, ss, ff), the model's search finding the controller's code at each. With the
+       controller's CMP inverted the channel ended at code 0 and error_mv was 15.32 mV.
+   * - R19
+     - A decision that the op-amp got wrong was not counted, because decision_errors compared CMP
+       with OUT at the strobe.
+     - the bench could not see R15
+     - Each of the seven decisions is compared with the static residual at its trial (final offset
+       plus the code difference times the measured step, less the half step) and counted as
+       decision_errors_static; the smallest residual is printed as static_margin_mv. Project rows
+       decision_errors_static and offset_floor (at most 0.15 mV) at tt and ss, their ff rows, and the
+       signed mean at ff, with ten samples.
+     - Channel seeds and ss samples as under R15. The smallest static residual was 0.009 mV at ss
+       (sample 4) and 0.002 mV at ff (seed 1), so those two decisions were right by luck, and a larger
+       sample shows more misses (the offset seed record).
+
+The controller no longer drives the unity-gain and decide switches. The plan gave sar_cal the outputs
+ug and dec. The top now decodes S_ug and S_ref from the taps of its delay chain, gated by CAL and
+STROBE_EN, so that their order against each other and against the strobe is set by kit gates and not
+by the controller's clock-to-output delay. The controller's testbench, reset test, co-simulation and
+flow follow the smaller port list (``make logic``: 2326 calibrations, no failure; ``make flow``: setup
+slack 0.276 ns slow, hold slack 0.203 ns fast).
