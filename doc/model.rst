@@ -249,6 +249,13 @@ The 1 to 3 uV left at nominal was not split into its parts. The unity-gain offse
 alone and the normal-mode offset of the channel come from different circuits, and the gain is
 linearised, so a few microvolts are expected.
 
+The figures above are of the design before the latch's kickback was neutralised and the half step
+dumped to VREF (commit 0562be0). On the design after it, ``signoff sim signoff/ermtrimtia.toml model
+--corner ff_1v98_105 --samples 0`` (commit af062c9, extracted core) gave a decide-phase shift of
+-0.053 mV (gain at the strobe 461, threshold 0.065 mV), code 66 from both the model and the
+controller, a channel offset of +0.0625 mV and ``error_mv`` 0.0025 mV. The CI run named in the README
+holds the three corners.
+
 Spread over seeds
 -----------------
 
