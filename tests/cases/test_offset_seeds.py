@@ -74,3 +74,10 @@ def test_missing_model_fails(tmp_path):
         offset_seeds.record(tmp_path, ["ff"], 2, 1, "cmd", {})
     with pytest.raises(offset_seeds.RecordError):
         offset_seeds.record(tmp_path, ["ff"], 2, 1, "cmd", {"ff": tmp_path / "absent.csv"})
+
+
+def test_model_not_run_is_said(tmp_path):
+    fake_runs(tmp_path, "tt", [0.01, -0.02])
+    text, _, rows = offset_seeds.record(tmp_path, ["tt"], 2, 1, "cmd", {}, not_run={"tt": "no time"})
+    assert ("tt", "model", "not run", "", "", "", "", "", "", "") in rows
+    assert "The model's seeds were not run at tt: no time." in text
