@@ -32,7 +32,8 @@ voltage over process and temperature.
             |
            INN -----S_ug (T switch, middle to VREF)---- OUT
            OUT, VREF ---> StrongARM latch ---> SR latch ---> CMP
-           CLK, RST_N, CMP ---> SAR controller ---> CODE, UG, DEC, CAL, STROBE_EN, DONE
+           CLK, RST_N, CMP ---> SAR controller ---> CODE, CAL, STROBE_EN, DONE
+           CLK, CAL, STROBE_EN ---> kit delay chain ---> S_ug, S_ref, DEC, CLK_LATE
 ```
 
 ## Results
@@ -101,18 +102,21 @@ which `scripts/unit_arrays.py` types out. The controller is SystemVerilog under 
 | opamp | ip/opamp.spice | vdd vss inp inn out ibias dec decb d1 d2 | Miller two-stage op-amp, IBIAS diode, Cc with Rz and its switch |
 | dac_unit | ip/dac_unit.spice | d g vdd | one DAC or bias diode unit, two 1/20 um pfet_01v8_lvt in series |
 | trimref | ip/trimref.spice | vdd vss vref ibias vbp | replica pair on a 40 mV slice of VREF, 16/4 um mirror and a diode of 158 units, sets the DAC unit current |
-| trimdac | ip/trimdac.spice | vdd vss code0..code6 dec d1 d2 vbp ibias | 7-bit offset-binary PMOS steering DAC of stacked units, a cascode per bit source and its bias, fixed and half-step units |
+| trimdac | ip/trimdac.spice | vdd vss code0..code6 dec d1 d2 vbp ibias vref | 7-bit offset-binary PMOS steering DAC of stacked units, a cascode per bit source and its bias, fixed and half-step units |
 | core | ip/core.spice | vdd vss inp inn out ibias vref dec decb code0..code6 | opamp, trimref and trimdac |
 | feedback | ip/feedback.spice | out in vss | Rf (res_high_po, 40.0 kOhm at tt) with Cf (cap_mim_m3_1, 1.82 pF) |
 | calsw | ip/calsw.spice | vdd vss in inn out vref vref_pd cal ug dec | S_in, S_pd, S_ref and the S_ug T switch, lvt transmission gates |
-| latch | ip/latch.spice | vdd vss inp inn clk q | StrongARM latch and NAND SR latch |
-| ermtrimtia | ip/ermtrimtia.spice | vdd vss in out vref ibias clk cmp code0..code6 ug dec cal strobe_en | the channel with the kit cells that drive the switches, DAC bits and strobe |
-| sarctl | ip/sarctl.spice | vdd vss clk rst_n cmp code0..code6 ug dec cal strobe_en done | simulation view of the controller: sar_cal through d_cosim, bridges and kit buffers |
-| sar_cal | rtl/sar_cal.sv | clk rst_n cmp code[6:0] ug dec cal strobe_en done | calibration controller |
+| latch | ip/latch.spice | vdd vss inp inn clk q | StrongARM latch with an RC on the VREF side and MOS capacitors that cancel the pair's kickback, and NAND SR latch |
+| ermtrimtia | ip/ermtrimtia.spice | vdd vss in out vref ibias clk clk_late cmp code0..code6 cal strobe_en | the channel with the kit cells that drive the DAC bits and strobe, and the kit delay chain that times S_ug, S_ref and clk_late |
+| sarctl | ip/sarctl.spice | vdd vss clk clk_late rst_n cmp code0..code6 cal strobe_en done | simulation view of the controller: sar_cal through d_cosim, bridges and kit buffers |
+| sar_cal | rtl/sar_cal.sv | clk clk_late rst_n cmp code[6:0] cal strobe_en done | calibration controller |
 
-Three ports differ from the block table of "ermtrimtia architecture" (section Blocks and ports). trimdac
-has vss, for its local inverters and the half-step unit's idle path, and ibias, for its cascode bias.
-calsw has vref_pd, the separate branch from the VREF pin that S_pd returns through.
+Some ports differ from the block table of "ermtrimtia architecture" (section Blocks and ports). trimdac
+has vss, for its local inverters, ibias, for its cascode bias, and vref, where the half-step unit
+idles. calsw has vref_pd, the separate branch from the VREF pin that S_pd returns through. sar_cal no
+longer drives ug and dec: the top decodes S_ug and S_ref from its delay chain, so their order is set
+by kit gates, and it takes clk_late from the chain's end to apply each decision and the next trial
+code in the unity-gain phase.
 
 ## Layout
 
@@ -144,7 +148,8 @@ the SKY130 PDK under `$PDK_ROOT`. Each command below builds what it needs on a f
 | `make datasheet` | writes `doc/datasheet.rst` from the last sign-off run's values |
 | `make layout` | draws the core and runs `signoff run` on `signoff/core.toml` (DRC, LVS, extraction, gain on the extracted core, layout fault) |
 | `make layout-png` | renders `doc/core_layout.png` with KLayout |
-| `make crossings` | the block benches at the ten crossing corners on the schematic, table in `doc/crossings.rst` |
+| `make crossings` | the benches at the five processes and the four supply and temperature extremes, the core extracted, table with margins and the channel's decisions in `doc/crossings.rst` |
+| `make offset-seeds` | the channel on the extracted core with 100 fixed seeds at ff_1v98_105 and tt_1v80_27 and the model's seeds there, record in `doc/offset_seeds.rst` |
 | `make trim-seeds` | the trim bench with 100 fixed seeds at ss_1v62_m40 and ff_1v98_105, record in `doc/trim_mismatch.rst` |
 | `make flow` | the controller through the stock OpenROAD flow into `build/flow/orfs`, then its route violations and its slacks at the slow and fast Liberty corners with the 5 % derate |
 | `make logic` | the controller's self-checking testbench (Verilator, `tb/sar_cal_tb.sv`) and its reset test (Icarus Verilog, `tb/sar_reset_tb.sv`) through `signoff sim` |
