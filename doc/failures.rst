@@ -764,8 +764,8 @@ The first crossing run on the extracted core (``make crossings``, 20 corners, no
 two misses that the locked corners do not show, and neither was worked on in this revision.
 
 - **Unity-gain margin at fs and 1.98 V**: 41.58 deg at fs_1v98_m40 and 44.84 deg at fs_1v98_105
-  against 45 deg. The schematic crossing run of the first cut gave 53.7 deg at fs_1v98_m40, so the
-  drawn core's wiring takes about 12 deg there. The locked corners give 60.0 deg or more.
+  against 45 deg. The schematic crossing run of the first cut gave 53.7 deg at fs_1v98_m40. The
+  drawn core and the changes since then were not separated. The locked corners give 60.0 deg or more.
 - **Decisions at the hot corners**: one decision against the static residual at tt_1v62_105,
   tt_1v98_105, sf_1v62_105 and fs_1v62_105, with calibrated offsets from -0.118 to +0.118 mV. They
   come from the same decide threshold as at ff_1v98_105.
