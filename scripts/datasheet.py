@@ -228,7 +228,7 @@ def main():
     found = defaultdict(lambda: defaultdict(list))
     with values_path.open() as stream:
         for record in csv.DictReader(stream):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             found[record["row"]][corner].append(float(record["value"]))
     if not found:
         sys.exit(f"datasheet: {values_path} holds no values")

@@ -38,57 +38,83 @@ voltage over process and temperature.
 
 ## Results
 
-Figures below come from the CI run of commit 7f4ad40 from a clean clone (`.ci/run`, which calls
-`make check`). They are the worst over the locked corners and over ten fixed-seed mismatch samples where
-the row has them. Every bench that includes the core ran on its extracted netlist (bandwidth, loop phase
-margin, op-amp gain, and the channel, trim and linearity benches). The operating-point benches
-(opamp_op, trim_op) and the SC device bench place the blocks on their own and ran on the schematic.
-The model's and the controller's rows are in the next table.
+Figures below come from the CI run of commit 6f66a44 from a clean clone (`.ci/run` with an empty HOME,
+which calls `make check`). They are the worst over the locked corners and over ten fixed-seed mismatch
+samples where the row has them. Every bench that includes the core ran on its extracted netlist
+(bandwidth, loop phase margin, op-amp gain, and the channel, trim and linearity benches). The
+operating-point benches (opamp_op, trim_op), the SC device bench and the latch bench place their blocks on
+their own and ran on the schematic. The core's configuration ended in SIGNOFF PASS and the channel's in
+SIGNOFF OPEN: every locked row is met, and the three rows that fail are the project's own rows at
+ff_1v98_105, which stand in `signoff/pending`. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
 |---|---|---|---|---|---|
-| Offset after calibration, worst of 10 samples (mV) | <= 0.6 | 0.129 | 0.123 | 0.358 | met |
-| Offset before calibration, worst of 10 samples (mV) | printed | 2.03 | 2.04 | 2.15 | stretch |
+| Offset after calibration, worst of 10 samples (mV) | <= 0.6 | 0.091 | 0.105 | 0.156 | met |
+| Offset before calibration, worst of 10 samples (mV) | printed | 1.97 | 2.03 | 1.82 | stretch |
 | Calibration time after reset release (us) | <= 20 | 9.75 | 9.75 | 9.75 | met |
-| Supply current, dark, after calibration (uA) | <= 120 | 106.0 | | | met |
+| Supply current, dark, after calibration (uA) | <= 120 | 111.6 | | | met |
 | Transimpedance over 0 to 15 uA (kOhm) | 39.4 to 40.6 at tt, 32 to 48 | 40.00 | 43.77 | 36.09 | met |
-| Bandwidth with 2 pF (MHz) | >= 1 | 2.32 | 1.82 | 3.06 | met |
-| Loop phase margin, worst of 0 to 15 uA (deg) | >= 55 | 78.1 | 93.5 | 62.5 | met |
-| Op-amp gain loaded by the feedback network (dB) | >= 68 | 77.0 | 78.6 | 72.6 | met |
-| Deviation from the best-fit line (mV) | <= 0.6 | 0.001 | 0.0005 | 0.0025 | met |
-| Unity-gain phase margin (deg) | >= 45 | 68.2 | 60.0 | 69.0 | met |
-| Input-referred noise, 1 kHz to 1 MHz, .noise estimate (nA) | <= 1.5 | 1.14 | | | stretch, met |
+| Bandwidth with 2 pF (MHz) | >= 1 | 2.41 | 1.88 | 3.11 | met |
+| Loop phase margin, worst of 0 to 15 uA (deg) | >= 55 | 74.8 | 89.4 | 64.3 | met |
+| Op-amp gain loaded by the feedback network (dB) | >= 68 | 77.0 | 78.6 | 72.8 | met |
+| Deviation from the best-fit line (mV) | <= 0.6 | 0.001 | 0.0005 | 0.0023 | met |
+| Unity-gain phase margin (deg) | >= 45 | 69.4 | 62.3 | 68.9 | met |
+| Input-referred noise, 1 kHz to 1 MHz, .noise estimate (nA) | <= 1.5 | 1.18 | | | stretch, met |
 | Trim range, smaller end (mV) | >= 12 | 14.61 | 14.42 | 14.81 | met |
 | Largest trim step (mV) | <= 0.4 | 0.235 | 0.235 | 0.238 | met |
-| Trim range over 10 mismatch samples (mV) | >= 12 | 13.46 | 13.26 | 13.68 | met |
-| Largest trim step over 10 mismatch samples (mV) | <= 0.4 | 0.284 | 0.295 | 0.280 | met |
+| Trim range over 10 mismatch samples (mV) | >= 12 | 13.82 | 13.61 | 14.03 | met |
+| Largest trim step over 10 mismatch samples (mV) | <= 0.4 | 0.319 | 0.334 | 0.310 | met |
 | Op-amp saturation margin, worst device (mV) | >= 0 | 42.9 | 48.4 | 32.0 | met |
 | Trim reference saturation margin (mV) | >= 0 | 42.7 | 46.2 | 31.8 | met |
-| Trim DAC saturation margin, units, cascodes and bias (mV) | >= 0 | 61.5 | 56.8 | 55.4 | met |
+| Trim DAC saturation margin, units, cascodes and bias (mV) | >= 0 | 61.5 | 51.6 | 55.4 | met |
 | Input SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 44.2 | 44.4 | 45.2 | met |
-| Tail SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 49.2 | 58.8 | 37.6 | met |
+| Tail SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 49.2 | 58.7 | 37.6 | met |
 
-| Row (CI run of commit 7f4ad40) | Limit | Figure | Source | Status |
+The project's own rows on the calibration decisions (`signoff/ermtrimtia.toml`), same run:
+
+| Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
+|---|---|---|---|---|---|
+| Decisions against the static residual, 10 samples | 0 | 0 | 0 | 1 in 2 samples | met at tt and ss, pending at ff |
+| Calibrated offset at the floor, 10 samples (mV) | <= 0.15 | 0.091 | 0.105 | 0.156 | met at tt and ss, pending at ff |
+| Mean of the signed calibrated offset, 10 samples (mV) | -0.03 to 0.03 | -0.012 | +0.003 | -0.045 | pending at ff, printed elsewhere |
+| Smallest static residual of a decision, 10 samples (mV) | printed | 0.033 | 0.009 | 0.002 | stretch |
+| Latch threshold, kickback included, 10 samples (mV) | <= 10 | 6.75 | 7.25 | 6.75 | met |
+
+A static residual of a few microvolts means that the decision was right by luck: at ss_1v62_m40
+sample 4 and at ff_1v98_105 sample 1 the controller's choice and the static answer agree, with 9 uV
+and 2 uV to spare. At ff_1v98_105 the decide phase reads the offset 0.07 to 0.09 mV high after the
+large swings that come before the last decisions, so the calibrated offsets lean negative there
+(Design failures, Calibration decisions). The offset seed record (Calibrated offset over mismatch seeds, 50
+seeds a corner on the extracted core) has 7 of 50 seeds with a wrong decision at ff_1v98_105 and 1
+of 50 at tt_1v80_27, signed means of -0.033 and -0.004 mV and sigmas of 0.072 and 0.068 mV.
+
+| Row (same run) | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Model less transistors at 7.5 uA (mV) | <= 0.5 | 0.0011 / 0.0002 / 0.0030 (tt / ss / ff) | model and extracted core | met |
-| Offset drift, 27 to 105 C, worst of 10 samples at tt (uV/C) | <= 10 | 1.74 (median 1.50) | model | stretch, met |
+| Model less calibrated channel at 7.5 uA (mV) | <= 0.5 | 0.0008 / 0.0012 / 0.0025 (tt / ss / ff) | model and extracted core | met |
+| Offset drift, 27 to 105 C, worst of 10 samples at tt (uV/C) | <= 10 | 1.92 | model | stretch, met |
 | Controller testbench failures | 0 | 0 | RTL, Verilator | met |
 | Unknown outputs after reset | 0 | 0 | RTL, Icarus | met |
 | Route violations | 0 | 0 | routed, sky130hd | met |
-| Setup / hold slack, slow Liberty, 5 % derate (ns) | >= 0 | 477.6 / 0.685 | routed | met |
-| Setup / hold slack, fast Liberty, 5 % derate (ns) | >= 0 | 479.2 / 0.211 | routed | met |
+| Setup / hold slack, slow Liberty, 5 % derate (ns) | >= 0 | 0.276 / 0.668 | routed | met |
+| Setup / hold slack, fast Liberty, 5 % derate (ns) | >= 0 | 1.18 / 0.203 | routed | met |
+
+The slow setup slack is that of the path from CMP, constrained to arrive 3 ns after CLK, to the
+registers clocked by clk_late, constrained 4.5 ns after CLK (`flow/constraint.sdc`). In the same run's
+channel benches clk_late follows CLK by 5.2 to 7.1 ns, and CMP settles 4.0 ns (ss_1v62_m40) to 6.2 ns
+(tt_1v80_27) before it.
 
 The core's own configuration (`signoff/core.toml`) passed in the same run: zero DRC errors (KLayout and
-Magic), an LVS match, the op-amp gain on the extracted core, and its layout fault caught. The whole CI
-run took 41.1 minutes of wall time on 8 cores (307 minutes of CPU), over the 30-minute aim, because
-the stacked DAC units doubled the core's device count. The trim and channel benches take most of it,
-and on a two-core machine the same run would take over two hours. All four planted faults were caught.
+Magic), an LVS match, the op-amp gain on the extracted core, and its layout fault caught. All four
+planted faults of the channel's configuration were caught. The whole run took 25.6 minutes of wall
+time on 8 cores and 177.8 CPU-minutes, over the aims of 25 minutes and 150 CPU-minutes; the channel's
+33 runs take 108.2 of them (CI time, written by `make cpu-table` from that run's folders).
 
-`signoff/pending` is empty: every row is built and met in that run.
-`doc/trim_mismatch.rst` holds the seed record of the trim step (100 seeds at ss_1v62_m40 and at
-ff_1v98_105, schematic), and `doc/design_review.rst` keeps the review's cases with the runs that cover
-them. `doc/crossings.rst` holds the crossing-corner run (schematic, ten corners): all 19 nominal rows are
-met there, the mismatch rows are not run at those corners.
+`signoff/pending` lists what is not met: the three ff rows, CI's wall and CPU time, the seed record's
+count (50 seeds a corner, not 100), and the crossing run's misses. `doc/crossings.rst` holds the
+crossing run (extracted core, 20 corners, nominal sample): the unity-gain margin misses at fs_1v98_m40
+(41.6 deg) and fs_1v98_105 (44.8 deg), one decision goes against the static residual at four hot
+corners, and 15 figures lie within 10 % of a limit. `doc/trim_mismatch.rst` holds the seed record of
+the trim step, and `doc/design_review.rst` keeps the review's cases with the runs that cover them.
 
 ## Blocks
 
@@ -170,21 +196,21 @@ channel bench's deck, calibrated by the controller, and compares OUT at its 7.5 
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
 |---|---|---|---|---|---|
-| Model less channel at 7.5 uA (mV) | <= 0.5 | 0.0008 | 0.0012 | 0.0026 | met |
-| Code found by the model / by the controller | | 66 / 66 | 66 / 66 | 66 / 66 | |
-| Threshold shift of the decisions, model (mV) | printed | +0.196 | +0.179 | +0.098 | |
+| Model less channel at 7.5 uA (mV) | <= 0.5 | 0.0008 | 0.0012 | 0.0025 | met |
+| Code found by the model / by the controller | | 65 / 65 | 65 / 65 | 66 / 66 | |
+| Threshold shift of the decisions, model (mV) | printed | -0.003 | +0.005 | -0.053 | |
 | Feedback resistance read by the model (kOhm) | 39.4 to 40.6 at tt | 40.01 | 43.77 | 36.09 | met |
-| Offset drift, 27 to 105 C, model, worst of 10 samples (uV/C) | <= 10 | 1.74 | | | stretch, met |
+| Offset drift, 27 to 105 C, model, worst of 10 samples (uV/C) | <= 10 | 1.92 | | | stretch, met |
 
-The first four rows come from `signoff sim signoff/ermtrimtia.toml model --corner CORNER --samples 0`,
-one corner at a time (model, and the channel's deck on the extracted core with the feedback network,
-switches and latch as schematic), at commit 74123bd for ss_1v62_m40 and ff_1v98_105 and at commits
-172b423 and 74123bd, with the same figures, for tt_1v80_27. The three runs take about 19 CPU-minutes,
-12 of them in the channel's deck. The drift row comes from `signoff sim signoff/ermtrimtia.toml drift
---corner tt_1v80_27` at commit e52eb15 and was not rerun. The median drift of its ten samples is
-1.50 uV/C. `doc/model_seeds_tt_1v80_27.rst` puts the model's spread over 1000 seeds beside the
-channel's ten samples (calibrated offset +0.204 mV mean and 0.072 mV sigma against +0.222 mV and
-0.056 mV).
+These come from the CI run of commit 6f66a44 (the model bench at each corner, nominal sample, and the
+drift bench's ten samples at tt_1v80_27). The controller's code comes from the channel bench's deck on
+the extracted core, with the feedback network, switches and latch as schematic, and the other figures
+from the model. Before the latch's kickback was cancelled, the model's shift was +0.196, +0.179 and
++0.098 mV (commits 172b423 and 74123bd), which is the bias that the channel then carried. The three
+model runs take 15.9 CPU-minutes in CI (CI time). The model's seed record at ff_1v98_105 puts its
+spread over 1000 seeds beside the channel's ten samples: calibrated offset -0.058 mV mean and 0.074 mV
+sigma against -0.045 mV and 0.080 mV. The record at tt_1v80_27 is of the design before the latch
+change.
 
 | Command | What it does |
 |---|---|
