@@ -22,6 +22,7 @@ COMMAND_TAGS = {
     "sar_bench": "RTL",
     "sar_reset": "RTL",
     "sar_flow": "routed",
+    "trim": "extracted core",
 }
 
 PINS = [
