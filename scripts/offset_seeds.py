@@ -2,40 +2,18 @@
 import argparse
 import csv
 import math
-import re
 import statistics
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from run_records import RecordError, figure, seed_of  # noqa: E402
 
 # the specification's headline limit and the project's floor row
 OFFSET_MAX_MV = 0.6
 FLOOR_MAX_MV = 0.15
 
 FIGURES = ("code", "offset_signed_mv", "decision_errors", "decision_errors_static")
-
-
-class RecordError(Exception):
-    pass
-
-
-def figure(text, name, where):
-    match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-    if not match:
-        raise RecordError(f"{where}: no {name} printed")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        raise RecordError(f"{where}: {name} reads {match.group(1)!r}") from None
-    if not math.isfinite(value):
-        raise RecordError(f"{where}: {name} is {value}")
-    return value
-
-
-def seed_of(deck, where):
-    match = re.search(r"^\.option\s+seed\s*=\s*(\d+)", deck, re.M | re.I)
-    if not match:
-        raise RecordError(f"{where}: no seed in the deck")
-    return int(match.group(1))
 
 
 def read_corner(folder, corner, samples):

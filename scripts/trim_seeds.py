@@ -1,41 +1,18 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import re
 import statistics
 import sys
 import tempfile
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from run_records import RecordError, figure, seed_of  # noqa: E402
 
 # the specification's trim limits
 STEP_MAX_MV = 0.4
 RANGE_MIN_MV = 12.0
 
 CONFIG = "signoff/ermtrimtia.toml"
-
-
-class RecordError(Exception):
-    pass
-
-
-def figure(text, name, where):
-    match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-    if not match:
-        raise RecordError(f"{where}: no {name} printed")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        raise RecordError(f"{where}: {name} reads {match.group(1)!r}") from None
-    if not math.isfinite(value):
-        raise RecordError(f"{where}: {name} is {value}")
-    return value
-
-
-def seed_of(deck, where):
-    match = re.search(r"^\.option\s+seed\s*=\s*(\d+)", deck, re.M | re.I)
-    if not match:
-        raise RecordError(f"{where}: no seed in the header")
-    return int(match.group(1))
 
 
 def read_corner(folder, corner, samples):
@@ -50,7 +27,7 @@ def read_corner(folder, corner, samples):
         if not log.is_file() or not header.is_file():
             raise RecordError(f"{run}: command.log or header.spice missing")
         text = log.read_text(errors="replace")
-        rows.append((seed_of(header.read_text(errors="replace"), header),
+        rows.append((seed_of(header.read_text(errors="replace"), header, "header"),
                      figure(text, "step_mv", log),
                      figure(text, "range_mv", log)))
     return sorted(rows)
