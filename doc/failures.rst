@@ -769,3 +769,11 @@ two misses that the locked corners do not show, and neither was worked on in thi
 - **Decisions at the hot corners**: one decision against the static residual at tt_1v62_105,
   tt_1v98_105, sf_1v62_105 and fs_1v62_105, with calibrated offsets from -0.118 to +0.118 mV. They
   come from the same decide threshold as at ff_1v98_105.
+
+Daily targets
+-------------
+
+- **make -j2 datasheet stopped in the controller's flow.** The sign-off run inside it calls
+  flow/run.sh, whose stock-flow make inherited the outer make's jobserver and stopped with no rule
+  for 2_1_floorplan.sdc. ``make -j2 flow`` showed the same. flow/run.sh now gives the stock flow a
+  make of its own, and ``make -j2 flow`` passes with the same slacks.

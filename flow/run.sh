@@ -11,8 +11,10 @@ liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 rm -rf "$work"
 mkdir -p "$work"
 start=$(date +%s)
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" FLOW_ROOT="$root" WORK_HOME="$work" \
-    NUM_CORES=2 >"$work/flow.log" 2>&1; then
+# The stock flow breaks under an outer make's jobserver (make -j2 datasheet stopped with no rule for
+# 2_1_floorplan.sdc), so it gets a make of its own.
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
+    FLOW_ROOT="$root" WORK_HOME="$work" NUM_CORES=2 >"$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
   echo "flow failed, see $work/flow.log" >&2
   exit 1
