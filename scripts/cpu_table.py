@@ -17,7 +17,7 @@ def run_seconds(command):
         raise TableError(f"{command.parent}: {command.name} without {log.name}")
     seconds = log.stat().st_mtime - command.stat().st_mtime
     if seconds < 0:
-        raise TableError(f"{folder}: the log is older than its command")
+        raise TableError(f"{command.parent}: the log is older than its command")
     return seconds
 
 

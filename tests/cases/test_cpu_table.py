@@ -70,3 +70,9 @@ def test_ci_times(tmp_path):
         cpu_table.read_ci(path)
     with pytest.raises(cpu_table.TableError):
         cpu_table.read_ci(tmp_path / "absent.txt")
+
+
+def test_log_older_than_command_fails(tmp_path):
+    fake_run(tmp_path / "spec" / "channel" / "tt_1v80_27", -5)
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.bench_times(tmp_path)
