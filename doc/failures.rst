@@ -607,6 +607,9 @@ Benches
 - **Small figures read as missing** (tia_dc.inl_mv). The deviation from the best-fit line is
   honestly near 1 uV at tt and ss, and signoff took such a value as "not measured" at some corners.
   The bench now declares it as_printed.
+- **The CPU table would have stopped with a NameError** on a log older than its command. When it
+  learned to read command benches, its timing function took the command file in place of the folder,
+  and the message still named the folder. It names the command's folder now, with a test.
 
 Layout
 ------
