@@ -36,7 +36,7 @@ iforce vss xdut.xlatch.q pwl(0 0 0.2u 0 0.201u {(2*latch_start-1)*100u} 0.22u {(
 save v(vdd) v(vref) v(in) v(out) v(clk) v(clk_late) v(rst_n) v(done) v(cmp) i(vsup)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(xdut.inn) v(xdut.ug_sw) v(xdut.dec_sw) v(xdut.strobe) v(xdut.xlatch.setb) v(xdut.xlatch.rstb)
-+ v(xdut.code5_dac) v(xdut.xcore.xamp_nsink)
++ v(xdut.code5_dac) v(xdut.xcore.xamp_nsink) v(xdut.xcore.d2) v(xdut.xcore.xdac_thalf)
 * A 50 ns step limit leaves the plateaus to the truncation error and cuts the iterations by a tenth,
 * with the same code and offset and OUT within 0.1 uV of a 10 ns limit (ff_1v98_105, nominal).
 tran 10n 20u 0 50n
@@ -59,6 +59,16 @@ while phase < 8
     meas tran t_phase_end when v(xdut.dec_sw)=$&half rise=$&closing
   else
     let t_phase_end = t_done
+  end
+  foreach before 200 100 5
+    let t_probe = t_phase_end - $before*1n
+    meas tran inn_probe find v(xdut.inn) at=$&t_probe
+    meas tran vref_probe find v(vref) at=$&t_probe
+    meas tran nsink_probe find v(xdut.xcore.xamp_nsink) at=$&t_probe
+    meas tran d2_probe find v(xdut.xcore.d2) at=$&t_probe
+    meas tran thalf_probe find v(xdut.xcore.xdac_thalf) at=$&t_probe
+    let offset_probe = 1000*(inn_probe - vref_probe)
+    echo "probe phase $&phase at -$before ns: offset $&offset_probe mV, nsink $&nsink_probe V, d2 $&d2_probe V, thalf $&thalf_probe V"
   end
   let t_read = t_phase_end - 5n
   meas tran inn_end find v(xdut.inn) at=$&t_read

@@ -22,7 +22,7 @@ xbhigh vdd vss vss vdd vdd code_high sky130_fd_sc_hd__buf_1
 * once core is replaced by its extracted netlist.
 xamp vdd vss vref in out ibias dec decb d1 d2 opamp
 xref vdd vss vref ibias vbp trimref
-xdac vdd vss code_low code_low code_low code_low code_low code_low code_high dec d1 d2 vbp ibias vref trimdac
+xdac vdd vss code_low code_low code_low code_low code_low code_low code_high dec d1 d2 vbp ibias trimdac
 
 * FEEDBACK AND PHOTODIODE
 xfeedback out in vss feedback
@@ -129,33 +129,15 @@ foreach current 0 15e-6
   end
   let replica_margin_mv = group_worst
 
-  * sink bias branch: IBIAS copy, its pfet mirror and the sink's own diode
-  let group_worst = 1000
-  foreach device xcopyd.msky130_fd_pr__nfet_01v8_lvt xcopys.msky130_fd_pr__nfet_01v8 xsinkd.msky130_fd_pr__nfet_01v8_lvt xsinks.msky130_fd_pr__nfet_01v8
-    set name = @m.xamp.{$device}
-    let margin = 1000*({$name}[vds] - {$name}[vdsat])
-    if margin < group_worst
-      let group_worst = margin
-    end
-  end
-  foreach device xpcopy xpsink
-    set name = @m.xamp.{$device}.msky130_fd_pr__pfet_01v8_lvt
-    let margin = 1000*(abs({$name}[vds]) - abs({$name}[vdsat]))
-    if margin < group_worst
-      let group_worst = margin
-    end
-  end
-  let sink_bias_margin_mv = group_worst
-
   * CC SWITCH CHANNEL CHARGE, CGG TIMES OVERDRIVE
   let cc_charge_n_fc = 1e15*@m.xamp.xccn.msky130_fd_pr__nfet_01v8_lvt[cgg]*(@m.xamp.xccn.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xamp.xccn.msky130_fd_pr__nfet_01v8_lvt[vth])
   let cc_charge_p_fc = 1e15*@m.xamp.xccp.msky130_fd_pr__pfet_01v8_lvt[cgg]*(abs(@m.xamp.xccp.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xamp.xccp.msky130_fd_pr__pfet_01v8_lvt[vth]))
   print cc_charge_n_fc cc_charge_p_fc
 
-  print tail_margin_mv bias_margin_mv input_margin_mv load_margin_mv drive_margin_mv sink_margin_mv sink_bias_margin_mv replica_margin_mv
+  print tail_margin_mv bias_margin_mv input_margin_mv load_margin_mv drive_margin_mv sink_margin_mv replica_margin_mv
 
   * worst of all groups and both photocurrents
-  foreach group tail_margin_mv bias_margin_mv input_margin_mv load_margin_mv drive_margin_mv sink_margin_mv sink_bias_margin_mv
+  foreach group tail_margin_mv bias_margin_mv input_margin_mv load_margin_mv drive_margin_mv sink_margin_mv
     if $group < const.margin_worst
       let const.margin_worst = $group
     end

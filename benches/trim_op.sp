@@ -35,7 +35,7 @@ xbdecb vdd vss vss vdd vdd decb sky130_fd_sc_hd__buf_1
 * core itself runs from its extracted netlist.
 xamp vdd vss vref out out ibias dec decb d1 d2 opamp
 xref vdd vss vref ibias vbp trimref
-xdac vdd vss code0 code1 code2 code3 code4 code5 code6 dec d1 d2 vbp ibias vref trimdac
+xdac vdd vss code0 code1 code2 code3 code4 code5 code6 dec d1 d2 vbp ibias trimdac
 cload out 0 1p
 
 .control
@@ -95,7 +95,7 @@ foreach level 0 64 127
       let dac_code = margin
     end
   end
-  * cascodes and the bias sink
+  * cascodes, the bias sink and the park sink
   foreach device xdac.xcas0 xdac.xcas1 xdac.xcas2 xdac.xcas3 xdac.xcas4 xdac.xcas5 xdac.xcas6 xdac.xcasfix xdac.xcashalf
     set pmos = @m.{$device}.msky130_fd_pr__pfet_01v8_lvt
     let margin = 1000*(abs({$pmos}[vds]) - abs({$pmos}[vdsat]))
@@ -105,7 +105,7 @@ foreach level 0 64 127
       let dac_code = margin
     end
   end
-  foreach device xdac.xsinkd.msky130_fd_pr__nfet_01v8_lvt xdac.xsinks.msky130_fd_pr__nfet_01v8
+  foreach device xdac.xsinkd.msky130_fd_pr__nfet_01v8_lvt xdac.xsinks.msky130_fd_pr__nfet_01v8 xdac.xparkd.msky130_fd_pr__nfet_01v8_lvt xdac.xparks.msky130_fd_pr__nfet_01v8
     set nmos = @m.{$device}
     let margin = 1000*(abs({$nmos}[vds]) - abs({$nmos}[vdsat]))
     let id_ua = 1e6*abs({$nmos}[id])

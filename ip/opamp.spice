@@ -30,16 +30,13 @@ xload2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=4 ad=2.9 as=4.35 pd
 * xload2 stays 0.39 V above its saturation voltage at ff_1v98_105
 xdrive out d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* SINK BIAS
-* The sink has its own diode, fed by a copy of IBIAS. OUT swings rail to rail in the decide phase and
-* couples into the sinks' gates; the diode pulls nsink back within the unity-gain phase, and the kick
-* never reaches the tail or the trim reference. Half units at 2.5 uA, so the branch costs 5 uA.
-xcopyd pcopy ibias copym vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 $ half a tail unit
-xcopys copym ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-xpcopy pcopy pcopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsink nsink pcopy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinkd nsink nsink sinkm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 $ half a sink unit, same fingers
-xsinks sinkm nsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+* SINK GATE HOLD
+* The sinks mirror the IBIAS diode through xhold, which is open while dec is high. OUT's decide-phase
+* swing couples into the sink gates, and with the line floating the same charge comes back when OUT
+* returns. Through a diode of their own the gates took 170 ns to recover, and the first stage read
+* the slope of d2 through Cc as offset in the next unity-gain phase.
+xhold nsink decb ibias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 xsink0 out nsink vss vss sc_nfet_tail
 xsink1 out nsink vss vss sc_nfet_tail
 xsink2 out nsink vss vss sc_nfet_tail
@@ -66,4 +63,7 @@ xrz cz cs vss sky130_fd_pr__res_high_po w=0.35 l=8.5
 * where the nfet carries the switch.
 xccn cs decb d2 vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xccp cs dec d2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The dummy turns on as xccn turns off and takes back the charge that xccn leaves on d2. Without it that
+* charge set the decide threshold near 25 uV at ff_1v98_105.
+xccdum d2 dec d2 vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 .ends opamp

@@ -1,4 +1,4 @@
-.subckt trimdac vdd vss code0 code1 code2 code3 code4 code5 code6 dec d1 d2 vbp ibias vref
+.subckt trimdac vdd vss code0 code1 code2 code3 code4 code5 code6 dec d1 d2 vbp ibias
 
 * UNIT SOURCES
 * Bit k is 2^k units, each one dac_unit mirrored from the trim reference diode. The 40 um stack keeps
@@ -173,10 +173,16 @@ xon5 d1 codeb5 t5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 xoff5 d2 code5 t5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xon6 d1 codeb6 t6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff6 d2 code6 t6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The half step goes to VREF outside the decide phase, keeping its source biased. Dumped to vss, thalf
-* swung 1.2 V, and the charge that d2 gave it at the start of each decide phase read as 0.06 mV at ff.
 xhalfon d2 decb thalf vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xhalfoff vref dec thalf vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhalfoff park dec thalf vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* HALF-STEP PARK
+* Outside the decide phase the half step flows into a pfet_01v8_lvt diode near the drive's current
+* density, which sits within 20 mV of d2 at every locked corner, so thalf barely moves when the phase
+* starts. Parked on VREF it swung 240 mV and kicked d2 by about -4.7 mV at ff_1v98_105.
+xpark park park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xparkd park ibias parkm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a quarter of a tail unit, 1.25 uA
+xparks parkm ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LOCAL INVERTERS
 xinvn0 codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -13,20 +13,21 @@ SIZES = {
     # sc_nfet_tail
     "tail.XD": dict(w=40, l=1, nf=4),
     "tail.XS": dict(w=32, l=2, nf=4),
-    # half a tail unit: the sink's bias diode and the IBIAS copy that feeds it
-    "half.XD": dict(w=20, l=1, nf=2),
-    "half.XS": dict(w=16, l=2, nf=2),
+    # a quarter of a tail unit: the half-step park's sink
+    "park.XD": dict(w=10, l=1, nf=1),
+    "park.XS": dict(w=8, l=2, nf=1),
     # opamp
     "xinn": 4,                               # units a side
     "xtail": 4,
     "xsink": 14,
     "xload": dict(w=20, l=4, nf=4),          # xload1, xload2
     "xdrive": dict(w=40, l=2.5, nf=8),
-    "xpcopy": dict(w=2, l=4),                # xpcopy, xpsink
+    "xhold": dict(w=1, l=0.15),
     "xcc": dict(w=40, l=40),
     "xrz": dict(w=0.35, l=8.5),
     "xccn": dict(w=3.2, l=0.15),
     "xccp": dict(w=0.42, l=0.35),
+    "xccdum": dict(w=1.6, l=0.15),
     # trimref
     "xrtop": dict(w=0.35, l=20.5),
     "xrbot": dict(w=0.35, l=521),
@@ -38,6 +39,7 @@ SIZES = {
     "xsrc": dict(w=1, l=20),                 # each unit two in series; bit k is 2^k units, fixed and half one each
     "xon": [dict(w=0.5, l=0.35)] * 4 + [dict(w=1, l=0.35)] * 2 + [dict(w=2, l=0.35)],
     "xhalfon": dict(w=0.5, l=0.35),          # xhalfon, xhalfoff
+    "xpark": dict(w=1, l=4),
     "xcas": [dict(w=0.42, l=0.7, nf=1), dict(w=0.42, l=0.5, nf=1), dict(w=0.5, l=0.5, nf=1), dict(w=1, l=0.5, nf=1),
              dict(w=2, l=0.5, nf=2), dict(w=4, l=0.5, nf=4), dict(w=8, l=0.5, nf=8)],
     "xcasfix": dict(w=0.42, l=0.7),          # xcasfix, xcashalf
@@ -317,15 +319,13 @@ def tail_row():
     devices = self_cascode("tail", "vss", "vss", "vss", None)[1:]
     for drain, name in order:
         devices += self_cascode("tail", drain, "ibias", "vss", name)
-    devices += self_cascode("half", "xamp.pcopy", "ibias", "vss", "xamp.xcopy")
+    devices += self_cascode("park", "xdac.park", "ibias", "vss", "xdac.xparksink")
     return devices + self_cascode("tail", "vss", "vss", "vss", None)[:1]
 
 
 def sink_row():
     devices = self_cascode("tail", "vss", "vss", "vss", None)[1:]
     for i in range(SIZES["xsink"]):
-        if i == SIZES["xsink"] // 2:
-            devices += self_cascode("half", "xamp.nsink", "xamp.nsink", "vss", "xamp.xsinkbias")
         devices += self_cascode("tail", "out", "xamp.nsink", "vss", f"xamp.xsink{i}")
     return devices + self_cascode("tail", "vss", "vss", "vss", None)[:1]
 
@@ -337,8 +337,10 @@ def switch_row():
     sink, source = SIZES["xsinkd"], SIZES["xsinks"]
     devices.append(Mos("nfet_lvt", sink["w"] / sink["nf"], sink["l"], fingers("xdac.vcas", "xdac.sinkm", sink["nf"]), "ibias"))
     devices.append(Mos("nfet", source["w"] / source["nf"], source["l"], fingers("vss", "xdac.sinkm", source["nf"]), "ibias"))
-    ccn = SIZES["xccn"]
+    ccn, ccdum, hold = SIZES["xccn"], SIZES["xccdum"], SIZES["xhold"]
     devices.append(Mos("nfet_lvt", ccn["w"], ccn["l"], ["xamp.cs", "d2"], "decb"))
+    devices.append(Mos("nfet_lvt", ccdum["w"], ccdum["l"], ["d2", "d2"], "dec"))
+    devices.append(Mos("nfet_lvt", hold["w"], hold["l"], ["xamp.nsink", "ibias"], "decb"))
     return devices
 
 
@@ -365,10 +367,8 @@ def load_row():
     devices += [dummy("pfet_lvt", finger, mirror["l"]),
                 Mos("pfet_lvt", finger, mirror["l"], interdigitated("xref.rb", "vbp", mirror["nf"]), "xref.rb"),
                 dummy("pfet_lvt", finger, mirror["l"])]
-    copy = SIZES["xpcopy"]
-    devices += [dummy("pfet_lvt", copy["w"], copy["l"]),
-                Mos("pfet_lvt", copy["w"], copy["l"], interdigitated("xamp.pcopy", "xamp.nsink", 1), "xamp.pcopy"),
-                dummy("pfet_lvt", copy["w"], copy["l"])]
+    park = SIZES["xpark"]
+    devices.append(Mos("pfet_lvt", park["w"], park["l"], ["vdd", "xdac.park"], "xdac.park"))
     ccp = SIZES["xccp"]
     devices.append(Mos("pfet_lvt", ccp["w"], ccp["l"], ["xamp.cs", "d2"], "dec"))
     return devices
@@ -385,7 +385,7 @@ def steering_row():
     devices.append(Mos("pfet_lvt", single["w"], single["l"], ["xdac.sfix", "d2"], "xdac.vcas"))
     devices.append(Mos("pfet_lvt", single["w"], single["l"], ["xdac.shalf", "xdac.thalf"], "xdac.vcas"))
     devices.append(Mos("pfet_lvt", half["w"], half["l"], ["d2", "xdac.thalf"], "xdac.decb"))
-    devices.append(Mos("pfet_lvt", half["w"], half["l"], ["xdac.thalf", "vref"], "dec"))
+    devices.append(Mos("pfet_lvt", half["w"], half["l"], ["xdac.thalf", "xdac.park"], "dec"))
     bias = SIZES["xbias"]
     devices.append(Mos("pfet_lvt", bias["w"], bias["l"], ["vdd", "xdac.vcas"], "xdac.vcas"))
     inv = SIZES["xinvp"]
