@@ -242,12 +242,46 @@ end
 let out_minus_vref_bit6_mv = out_at_strobe_mv[0]
 let out_minus_vref_bit0_mv = out_at_strobe_mv[6]
 let static_margin_mv = vecmin(abs(static_residual_mv))
+
+* LATCH BAND
+* The op-amp's gain at the strobe is the least-squares slope of OUT - VREF against the static residual
+* over the decisions that stay within 250 mV of VREF. The latch's offset limit (10 mV) divided by it is
+* the band of residuals that the latch may read either way, and a decision inside it is right by luck.
+let fit_count = 0
+let sum_r = 0
+let sum_o = 0
+let sum_rr = 0
+let sum_ro = 0
+let trial = 0
+while trial < 7
+  let out_now = out_at_strobe_mv[trial]
+  if abs(out_now) lt 250
+    let r_now = static_residual_mv[trial]
+    let fit_count = fit_count + 1
+    let sum_r = sum_r + r_now
+    let sum_o = sum_o + out_now
+    let sum_rr = sum_rr + r_now*r_now
+    let sum_ro = sum_ro + r_now*out_now
+  end
+  let trial = trial + 1
+end
+let strobe_gain = (fit_count*sum_ro - sum_r*sum_o)/(fit_count*sum_rr - sum_r*sum_r)
+let latch_band_uv = 1000*10/strobe_gain
+let near_ties = 0
+let trial = 0
+while trial < 7
+  if 1000*abs(static_residual_mv[trial]) lt latch_band_uv
+    let near_ties = near_ties + 1
+  end
+  let trial = trial + 1
+end
 let cmp_before_clk_late_ns = clk_late_delay_ns - cmp_after_clk_ns
 
 print cal_time_us offset_untrimmed_mv offset_mv offset_signed_mv idd_ua tz_kohm code
 print out_mid_v iph_mid_ua dark_settling_mv mid_settling_mv light_settling_mv
 print step_mv ug_memory_mv ug_same_code_mv ug_final_offset_mv nsink_spread_mv
 print decision_errors decision_errors_opamp decision_errors_static static_margin_mv
+print strobe_gain latch_band_uv near_ties
 print out_minus_vref_bit6_mv out_minus_vref_bit0_mv
 print ug_after_latch_bit6_ns ug_after_latch_bit0_ns ref_before_ug_open_ns ug_before_ref_open_ns
 print code_after_ref_open_ns clk_late_delay_ns cmp_after_clk_ns cmp_before_clk_late_ns
