@@ -19,24 +19,27 @@ xcmpbuf latch_q vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 * comes three gates after S_ref opens, so the next trial code reaches the DAC in the closed loop.
 * CAL rises while CLK is high and falls while it is low, so the gated clock has no short pulse.
 xphasegate clk_buf cal_sw vss vss vdd vdd phase0 sky130_fd_sc_hd__and2_1
-xphasedly0 phase0 vss vss vdd vdd phase1 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly1 phase1 vss vss vdd vdd phase2 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly2 phase2 vss vss vdd vdd phase3 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly3 phase3 vss vss vdd vdd phase4 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly4 phase4 vss vss vdd vdd phase5 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly5 phase5 vss vss vdd vdd phase6 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly6 phase6 vss vss vdd vdd phase7 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly7 phase7 vss vss vdd vdd phase8 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly8 phase8 vss vss vdd vdd phase9 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly9 phase9 vss vss vdd vdd phase10 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly10 phase10 vss vss vdd vdd phase11 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly11 phase11 vss vss vdd vdd phase12 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly12 phase12 vss vss vdd vdd phase13 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly13 phase13 vss vss vdd vdd phase14 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly14 phase14 vss vss vdd vdd phase15 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly15 phase15 vss vss vdd vdd phase16 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly16 phase16 vss vss vdd vdd phase17 sky130_fd_sc_hd__dlygate4sd3_1
-xphasedly17 phase17 vss vss vdd vdd clk_late sky130_fd_sc_hd__dlygate4sd3_1
+* The chain uses clkdlybuf4s50_1 because dlygate4sd3_1 leaks in the kit's ss models, its 0.5 um
+* inverter conducting through both devices (1.9 uA a cell at 1.98 V and 105 C). The rising delay is
+* within 5 % of dlygate4sd3_1 at the other processes, so the taps are kept.
+xphasedly0 phase0 vss vss vdd vdd phase1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly1 phase1 vss vss vdd vdd phase2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly2 phase2 vss vss vdd vdd phase3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly3 phase3 vss vss vdd vdd phase4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly4 phase4 vss vss vdd vdd phase5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly5 phase5 vss vss vdd vdd phase6 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly6 phase6 vss vss vdd vdd phase7 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly7 phase7 vss vss vdd vdd phase8 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly8 phase8 vss vss vdd vdd phase9 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly9 phase9 vss vss vdd vdd phase10 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly10 phase10 vss vss vdd vdd phase11 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly11 phase11 vss vss vdd vdd phase12 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly12 phase12 vss vss vdd vdd phase13 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly13 phase13 vss vss vdd vdd phase14 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly14 phase14 vss vss vdd vdd phase15 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly15 phase15 vss vss vdd vdd phase16 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly16 phase16 vss vss vdd vdd phase17 sky130_fd_sc_hd__clkdlybuf4s50_1
+xphasedly17 phase17 vss vss vdd vdd clk_late sky130_fd_sc_hd__clkdlybuf4s50_1
 xugor phase11 phase15 vss vss vdd vdd ug_sw sky130_fd_sc_hd__or2_2
 xrefnand phase11 phase15 vss vss vdd vdd high_phase_b sky130_fd_sc_hd__nand2_1
 xrefand high_phase_b strobe_en vss vss vdd vdd dec_sw sky130_fd_sc_hd__and2_2
