@@ -56,11 +56,13 @@ xsink12 out nsink vss vss sc_nfet_tail
 xsink13 out nsink vss vss sc_nfet_tail
 
 * COMPENSATION
-* Cc 3.2 pF at tt, bottom plate on out
-xcc cz out sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-* Rz 9.4 kOhm at tt plus the switch. More helps the loop at ff_1v98_105, less the unity-gain phase at
-* ss_1v98_m40 and fs_1v98_m40.
-xrz cz cs vss sky130_fd_pr__res_high_po w=0.35 l=8.5
+* Cc 4.8 pF at tt, bottom plate on out
+xcc cz out sky130_fd_pr__cap_mim_m3_1 w=49 l=49
+* Rz 7.4 kOhm at tt plus the switch, whose on-resistance reaches 4.5 kOhm at fs_1v98_m40. The zero sits
+* below the unity-gain crossover, so gm1*Rz sets the crossover there against the output pole. Less Rz
+* helps the unity-gain phase at fs_1v98_m40 and fs_1v98_105, more the loop at ff_1v62_105, and the
+* larger Cc gives both back some margin at the cost of bandwidth at ss_1v98_105.
+xrz cz cs vss sky130_fd_pr__res_high_po w=0.35 l=6.5
 * Cc switch, open while dec is high; its on-resistance is part of Rz. The two devices carry equal
 * channel charge at tt, so opening the switch leaves d2 where it was. The pfet is off at ss_1v62_m40,
 * where the nfet carries the switch.

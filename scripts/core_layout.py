@@ -23,8 +23,8 @@ SIZES = {
     "xload": dict(w=20, l=4, nf=4),          # xload1, xload2
     "xdrive": dict(w=40, l=2.5, nf=8),
     "xpcopy": dict(w=2, l=4),                # xpcopy, xpsink
-    "xcc": dict(w=40, l=40),
-    "xrz": dict(w=0.35, l=8.5),
+    "xcc": dict(w=49, l=49),
+    "xrz": dict(w=0.35, l=6.5),
     "xccn": dict(w=3.2, l=0.15),
     "xccp": dict(w=0.42, l=0.35),
     # trimref
