@@ -60,8 +60,7 @@ xcc cz out sky130_fd_pr__cap_mim_m3_1 w=49 l=49
 * helps the unity-gain phase at fs_1v98_m40 and fs_1v98_105, more the loop at ff_1v62_105, and the
 * larger Cc gives both back some margin at the cost of bandwidth at ss_1v98_105.
 xrz cz cs vss sky130_fd_pr__res_high_po w=0.35 l=6.5
-* Cc switch, open while dec is high; its on-resistance is part of Rz. The two devices carry equal
-* channel charge at tt, so opening the switch leaves d2 where it was. The pfet is off at ss_1v62_m40,
+* Cc switch, open while dec is high; its on-resistance is part of Rz. The pfet is off at ss_1v62_m40,
 * where the nfet carries the switch.
 xccn cs decb d2 vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xccp cs dec d2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
