@@ -48,7 +48,9 @@ meas tran t_done when v(done)=$&half rise=1
 let cal_time_us = (t_done - t_release)*1e6
 
 * UNITY-GAIN PHASES
-* A phase ends where S_ref closes, and the last one, at the final code, where DONE rises.
+* A phase ends at the falling edge of CLK before S_ref closes, and the last one, at the final code, at
+* the edge that raises DONE. The latch precharges at that edge and kicks OUT, and the chain puts S_ref
+* up to 12 ns after it (ss_1v62_m40), so a reading timed from S_ref would catch the kick.
 let ug_code = vector(8)
 let ug_offset_mv = vector(8)
 let ug_nsink_v = vector(8)
@@ -56,10 +58,12 @@ let phase = 0
 while phase < 8
   if phase < 7
     let closing = phase + 1
-    meas tran t_phase_end when v(xdut.dec_sw)=$&half rise=$&closing
+    meas tran t_ref_closing when v(xdut.dec_sw)=$&half rise=$&closing
   else
-    let t_phase_end = t_done
+    let t_ref_closing = t_done
   end
+  let t_search = t_ref_closing - 30n
+  meas tran t_phase_end when v(clk)=$&half fall=1 td=$&t_search
   foreach before 200 100 5
     let t_probe = t_phase_end - $before*1n
     meas tran inn_probe find v(xdut.inn) at=$&t_probe

@@ -722,13 +722,58 @@ experiments only and are not part of the design.
   to 0.13 mV and the same-code memory from 0.070 to 0.017 mV, but decision 6 (code 66, static residual
   -0.056 mV) still read OUT 57 mV above VREF. With nsink held by 1 uF the same decision read +56 mV.
   The doubling would cost 2.6 uA of supply and was not kept.
-- **Remaining threshold at ff.** With an ideal switch in place of the Cc switch the decide threshold
-  at ff_1v98_105 was 0.067 mV high against 0.087 mV, so the switch's channel charge is about 0.02 mV
-  of it. The rest follows the large decide-phase swings that come before the last decisions (+230 to
-  +600 mV at ff): the unity-gain phase ends while the op-amp is still settling upward (the unity-gain
-  offset at code 66 read 0.2 mV below the line of the other codes), and the open loop carries that
-  slope to the strobe. The unity-gain phase is half a clock, set by the specification, and closing the
-  slow part of that settling needs either a smaller swing or a faster second stage. It stays open.
+- **Remaining threshold at ff, first reading.** With an ideal switch in place of the Cc switch the
+  decide threshold at ff_1v98_105 was 0.067 mV high against 0.087 mV. The rest was put down to large
+  upward swings before the last decisions. That was wrong: in sample 3 of that revision the swings
+  that came before the failing decision went toward ground (OUT - VREF -941, -889, -633 and -291 mV
+  at decisions 2 to 5), and the two causes below were found by probing every candidate node at each
+  phase end.
+
+The runs below are of sample 3 and sample 6 at ff_1v98_105 on the extracted core of commit b2106a0,
+with edited copies of the extracted netlist as experiments, then of the drawn design. The channel
+bench now prints the unity-gain offset, nsink, d2 and thalf at 200, 100 and 5 ns before the end of
+every unity-gain phase.
+
+- **The sink gates held the decide phase's swing.** In sample 3 the unity-gain offset at code 62 read
+  +2.00, -0.59 and -1.83 mV at -200, -100 and -5 ns, and at code 63 0.289, 0.191 and 0.140 mV, so the
+  phase ended while the offset still moved (same-code spread 0.217 mV). nsink stood 7.5 mV above its
+  settled value 200 ns before the end of the phase after decision 2. OUT's swing couples into the 14
+  sink gates, the sink's diode (2.5 uA, about 59 uA/V at ff) restores them with a time constant near
+  170 ns, d2 follows, and the first stage must feed Cc dV(d2)/dt, which reads as an input offset of
+  about 0.6 mV for each mV of nsink's excess. Three ways were tried, on the schematic core with sample
+  3 (same-code spread against 0.211 mV):
+
+  1. Half-size sink units (half the gate area, the diode a quarter unit): 0.0585 mV. The sink
+     source devices would lose about 10 mV of their 20 mV margin at ss_1v62_105.
+  2. A hold switch between the sink gates and their diode, open while dec is high: 0.0075 mV. The
+     line floats through the decide phase, and the charge that OUT's swing took from it comes back
+     when OUT returns, so the diode has almost nothing left to restore.
+  3. The same hold with the gates fed from the IBIAS diode (one tail unit at 5 uA) and the sink's own
+     branch removed, on the extracted netlist: same-code spread 0.0019, 0.0005 and 0.0003 mV (ff
+     samples 3 and 6, tt nominal) and nsink's spread 0.04 mV, against 2.40 mV before. This saves the
+     branch's 5 uA (107.3 uA at tt against 111.9 uA with the branch and the park below) and is kept.
+
+- **The half-step node kicked d2.** thalf sat at VREF outside the decide phase and swung to d2's
+  level when the phase started: 88 mV at tt_1v80_27, 238 mV at ff_1v98_105 and 399 mV at
+  ss_1v62_m40 (d2 0.912, 1.238 and 0.601 V at the end of the first unity-gain phase). It now parks on
+  a pfet_01v8_lvt diode of 1/4 um fed 1.25 uA, at 0.902, 1.236 and 0.583 V there (operating points
+  of the diode alone). A 1/8 um diode at 0.31 uA sat 150 to 170 mV above d2 and was not kept.
+- **Cc switch charge.** With the two fixes above, sample 6 at ff_1v98_105 (decision 6, static
+  residual -23 uV) still read OUT +0.74 mV at the strobe. Fitting OUT - VREF against the static
+  residual over the last decisions gave a threshold of -25 to -30 uV at ff and -9 uV at tt. The
+  nfet of the Cc switch (3.2/0.15 um) leaves its channel and overlap charge on d2 when decb falls. A
+  dummy of half its width with source and drain on d2, driven by dec, takes it back. The fitted
+  thresholds became -2.4 uV at ff_1v98_105, +10.8 uV at tt_1v80_27 and +0.2 and -4.2 uV in two runs
+  at ss_1v62_m40. Each fit rests on two decisions.
+- **The latch's matching RC is needed.** Without its 36 kOhm and 36 x 36 um MIM, latch_timing gave a
+  worst latch offset of 44 mV over ten samples at each locked corner (20 of 30 beyond 10 mV), against
+  7.25 mV with it, because the pair's kickback stays on OUT's side and leaves VREF's. It stays.
+- **What is left is the latch against the op-amp's gain at the strobe.** The gain from the static
+  residual to OUT - VREF at the strobe is about 340 mV/mV at ff_1v98_105, 430 at tt_1v80_27 and 580 at
+  ss_1v62_m40, because the decide phase ends long before the open loop settles. The latch's offset
+  limit of 10 mV is then 29, 23 and 17 uV at the input, and a decision with a smaller residual is
+  settled by the latch's own offset in that sample, not by the op-amp. The channel bench prints this
+  band and the decisions inside it (near_ties), and the decisions_near_tie row prints the count.
 
 Trim bench time
 ---------------

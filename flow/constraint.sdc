@@ -1,15 +1,15 @@
 current_design sar_cal
 
 # CLOCKS
-# clk_late is clk delayed in the top by a clock buffer, an and2 and eighteen dlygate4sd3_1. The channel
-# bench reads 5.2 to 5.5 ns at ff_1v98_105 and ss_1v62_m40. Its waveform starts at 4.5 ns, below the earliest
-# edge, and the source latency adds up to 4.5 ns more. The shifted waveform makes a rising edge of clk launch what the
+# clk_late is clk delayed in the top by a clock buffer, an and2 and eighteen clkdlybuf4s50_1. The channel
+# bench reads 4.9 ns at ff_1v98_m40 and 12.1 ns at ss_1v62_m40, the extremes of the locked and crossing
+# corners. Its waveform starts at 4.5 ns, below the earliest edge, and the source latency adds up to 8 ns more. The shifted waveform makes a rising edge of clk launch what the
 # next rising edge of clk_late captures, as in the circuit; with both waveforms at zero the timer would
 # capture a cycle later and fix a false hold violation on cmp by delaying it past clk_late.
 create_clock -name clk -period 1000 [get_ports clk]
 create_clock -name clk_late -period 1000 -waveform {4.5 504.5} [get_ports clk_late]
 set_clock_latency -source -early 0 [get_clocks clk_late]
-set_clock_latency -source -late 4.5 [get_clocks clk_late]
+set_clock_latency -source -late 8 [get_clocks clk_late]
 
 # DERATE
 set_timing_derate -early 0.95
@@ -17,7 +17,7 @@ set_timing_derate -late 1.05
 
 # INPUTS
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk cmp rst_n}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__dlygate4sd3_1 -pin X [get_ports clk_late]
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkdlybuf4s50_1 -pin X [get_ports clk_late]
 
 # cmp leaves the StrongARM latch through its SR latch and buf_2 1.6 ns after the rising edge of clk that
 # strobes it at ss_1v62_m40 (0.8 ns at ff_1v98_105), and is registered on clk_late.

@@ -13,7 +13,7 @@ CHECK_CODES = [0, CODES - 1]
 # to each Newton iteration. Without the DAC nodes the sweep stops up to 0.8 uV short away from the
 # seed code at tt and falls back to gmin stepping at ss.
 SEEDED = re.compile(r"^(out|xdut\.(d1|d2|vbp)|xdut\.(xamp|xref)[._][^.]+"
-                    r"|xdut\.xdac[._](s[0-6]|t[0-6]|vcas|sfix|shalf|thalf|sinkm))$")
+                    r"|xdut\.xdac[._](s[0-6]|t[0-6]|vcas|sfix|shalf|thalf|sinkm|park|parkm))$")
 
 # largest difference between the sweep and a gmin-stepped operating point at the same code
 MATCH_V = 10e-9
