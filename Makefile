@@ -30,7 +30,7 @@ space := $(empty) $(empty)
 crossings: cosim layout-gds
 	-$(CROSSING_RUN) > build/crossings.log 2>&1
 	$(PYTHON) scripts/crossings.py --values build/crossings/spec/values.csv --benches $(CROSSING_BENCHES) \
-	  --corners $(CROSSING_CORNERS) --command "make crossings" --out doc/crossings.rst
+	  --corners $(CROSSING_CORNERS) --command "make crossings" --reasons crossings/reasons.toml --out doc/crossings.rst
 
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid --doc doc/gmid.rst

@@ -817,6 +817,29 @@ two misses that the locked corners do not show, and neither was worked on in thi
 - **Decisions at the hot corners**: one decision against the static residual at tt_1v62_105,
   tt_1v98_105, sf_1v62_105 and fs_1v62_105, with calibrated offsets from -0.118 to +0.118 mV. They
   come from the same decide threshold as at ff_1v98_105.
+- **The unity-gain margin at fs_1v98_m40 came from the Cc switch.** A hand analysis from operating
+  points of the extracted core in the unity-gain phase gave the Cc switch 4.55 kOhm there against
+  1.84 kOhm at ff_1v62_105, so Rz with its switch was 13.7 kOhm, the zero (4.2 MHz) sat below the
+  crossover (16.4 MHz), and gm1 (Rz - 1/gm2) = 2.49 held the loop's gain flat into the output pole
+  pair near 27 MHz (Q about 1.1). Cc is now 49 x 49 um (4.83 pF at tt) and Rz 6.5 um of res_high_po
+  (7.4 kOhm at tt). Shorter Rz on the larger Cc failed the normal-mode loop at ff_1v62_105 (l = 4.9 um
+  gave 58.9 deg, l = 4.0 um gave 55.7 deg), and a 53 x 53 um MIM cost bandwidth (1.48 MHz at
+  ss_1v98_105) for no gain in margin. On copies of the extracted deck with the design before the
+  decide-phase changes the unity-gain margin was 59.55 deg at fs_1v98_m40 and the loop margin 64.63
+  deg at ff_1v62_105.
+- **The phase chain drew 33.6 uA at ss_1v98_105.** In the kit's models sky130_fd_sc_hd__dlygate4sd3_1
+  draws 1865 nA at ss_1v98_105, 508 nA at ss_1v62_105, 478 nA at ss_1v98_m40 and 18 nA at ss_1v62_m40
+  whatever its input, because its second inverter (0.5 um long) conducts through both devices there,
+  and at most 0.33 nA at the other processes (single-cell operating points). The channel drew 146.0,
+  120.8 and 120.1 uA at those three crossings. The chain is now eighteen clkdlybuf4s50_1, which draws
+  at most 0.33 nA at every corner and whose rising delay is within -3 to +6 % of the old cell at tt,
+  ff, sf and fs, so the taps stay. It is up to 2.2 times slower at ss_1v62_m40, where the old cell was
+  fast only because of the same path, and clk_late now follows CLK by 4.9 to 12.1 ns over the locked
+  and crossing corners, so the controller's constraints allow 4.5 to 12.5 ns. The slower chain moved
+  the end of every unity-gain phase past the falling edge of CLK at ss_1v62_m40, where the latch
+  precharges and kicks OUT, and the channel bench's reading 5 ns before S_ref closed caught that kick
+  (about -4 mV at the input, and a measured step of 0.10 mV). The bench now reads each phase before
+  that edge.
 
 Daily targets
 -------------

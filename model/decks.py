@@ -12,8 +12,10 @@ WEIGHT_CODES = [RESET_CODE, RESET_CODE - 1] + UPPER_CODES + LOWER_CODES
 MODES = {
     # the calibration's unity-gain phase: S_ug closed, S_pd parks IN, S_in open
     "unity": {"cal": 1, "ug": 1, "swdec": 0, "dec": 0, "decb": 1},
-    # the same with the half-step unit on; S_ref stays open so the loop holds
-    "unity_half": {"cal": 1, "ug": 1, "swdec": 0, "dec": 1, "decb": 0},
+    # the same with the half-step unit on; S_ref stays open so the loop holds. decb stays high, because
+    # in the decide phase it opens the sink gates' hold, which would leave them floating in an
+    # operating point; the DAC takes its own decb from dec.
+    "unity_half": {"cal": 1, "ug": 1, "swdec": 0, "dec": 1, "decb": 1},
     "normal": {"cal": 0, "ug": 0, "swdec": 0, "dec": 0, "decb": 1},
 }
 
@@ -171,8 +173,9 @@ def state(vdd, code=None, mode=None, current=None):
 
 
 def levels(vdd, code, dec=0):
+    # decb high at both levels of dec, as in the unity_half mode
     lines = [f"alter vlevel_code{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(BITS)]
-    lines += [f"alter vlevel_dec dc = {vdd * dec:g}", f"alter vlevel_decb dc = {vdd * (1 - dec):g}"]
+    lines += [f"alter vlevel_dec dc = {vdd * dec:g}", f"alter vlevel_decb dc = {vdd:g}"]
     return "\n".join(lines) + "\n"
 
 

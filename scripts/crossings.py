@@ -76,7 +76,8 @@ def limit_text(row):
 # the project's floor on the calibrated offset, and what counts as close to a limit
 FLOOR_MAX_MV = 0.15
 CLOSE_PCT = 10.0
-DECISION_FIGURES = ("code", "offset_signed_mv", "decision_errors", "decision_errors_static")
+DECISION_FIGURES = ("code", "offset_signed_mv", "decision_errors", "decision_errors_opamp", "decision_errors_static",
+                    "static_margin_mv", "near_ties")
 
 
 def main():
@@ -87,7 +88,9 @@ def main():
     parser.add_argument("--benches", required=True, help="benches that were run, with commas")
     parser.add_argument("--command", required=True, help="the command that made the run")
     parser.add_argument("--out", type=Path, default=Path("doc/crossings.rst"))
+    parser.add_argument("--reasons", type=Path, help="TOML table of row name to a one-line reason for a close margin")
     args = parser.parse_args()
+    reasons = tomllib.loads(args.reasons.read_text()) if args.reasons else {}
 
     corners = args.corners.split(",")
     benches = args.benches.split(",")
@@ -149,7 +152,8 @@ def main():
                 if verdict == "missed":
                     misses.append(text)
                 elif room is not None and room < CLOSE_PCT:
-                    close.append(f"{text}, {room:.1f} % from the limit")
+                    why = reasons.get(row["name"], "no reason recorded")
+                    close.append(f"{text}, {room:.1f} % from the limit ({why})")
                 if verdict == "printed":
                     lines.append(f"     - {value:.4g} (printed)")
                 elif verdict == "missed":
@@ -161,17 +165,23 @@ def main():
     if decisions:
         lines += ["Calibration decisions", "---------------------", "",
                   "The channel's nominal sample at each corner: the final code, the signed offset after",
-                  "calibration, the latch's decisions against OUT at the strobe (decision_errors) and the",
-                  "registered decisions against the static residual at each trial (decision_errors_static).",
+                  "calibration, the latch's decisions against OUT at the strobe (decision_errors), the",
+                  "op-amp's reading at the strobe against the static residual (decision_errors_opamp), the",
+                  "registered decisions against the static residual at each trial (decision_errors_static), the",
+                  "smallest static residual and the decisions inside the latch's band (near_ties).",
                   f"A decision error or an offset beyond the project's {FLOOR_MAX_MV} mV floor is a miss.", ""]
         lines += [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Code",
-                  "     - Offset (mV)", "     - decision_errors", "     - decision_errors_static"]
+                  "     - Offset (mV)", "     - decision_errors", "     - decision_errors_opamp",
+                  "     - decision_errors_static", "     - Smallest residual (mV)", "     - near_ties"]
         for corner in corners:
             figures = decisions[corner]
             lines += [f"   * - {corner}", f"     - {figures['code']:.0f}", f"     - {figures['offset_signed_mv']:+.4f}",
-                      f"     - {figures['decision_errors']:.0f}", f"     - {figures['decision_errors_static']:.0f}"]
-            if figures["decision_errors"] or figures["decision_errors_static"]:
+                      f"     - {figures['decision_errors']:.0f}", f"     - {figures['decision_errors_opamp']:.0f}",
+                      f"     - {figures['decision_errors_static']:.0f}", f"     - {figures['static_margin_mv']:.4f}",
+                      f"     - {figures['near_ties']:.0f}"]
+            if figures["decision_errors"] or figures["decision_errors_opamp"] or figures["decision_errors_static"]:
                 misses.append(f"wrong decisions at {corner}: {figures['decision_errors']:.0f} against OUT, "
+                              f"{figures['decision_errors_opamp']:.0f} of the op-amp and "
                               f"{figures['decision_errors_static']:.0f} against the static residual")
             if abs(figures["offset_signed_mv"]) > FLOOR_MAX_MV:
                 misses.append(f"calibrated offset at {corner}: {figures['offset_signed_mv']:+.4f} mV, "
