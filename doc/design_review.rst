@@ -85,7 +85,8 @@ Findings of the first review
    * - R9
      - At ss_1v62_m40 the latch resolves 0.45 to 0.60 ns after CLK, while S_ug turns at 0.76 ns.
      - can corrupt any decision at ss
-     - UG and DEC pass ten kit delay gates (dlygate4sd3_1) before the switches and Cc.
+     - S_ug closes at the eleventh cell of one chain of eighteen kit delay cells (clkdlybuf4s50_1) clocked
+       by CLK and CAL, which also times S_ref, the Cc switch and clk_late (R30).
      - The channel bench prints the time from the latch resolving to the S_ug gate crossing, for bits 6
        and 0, at every corner: bit 6 and bit 0: 3.72 and 4.01 ns (tt), 2.59 and 2.96 ns (ss), 3.06 and 2.93 ns (ff), sign-off and review runs.
    * - R10
@@ -337,3 +338,66 @@ STROBE_EN, so that their order against each other and against the strobe is set 
 by the controller's clock-to-output delay. The controller's testbench, reset test, co-simulation and
 flow follow the smaller port list (``make logic``: 2326 calibrations, no failure; ``make flow``: setup
 slack 0.276 ns slow, hold slack 0.203 ns fast).
+
+Review of the calibration decisions
+-----------------------------------
+
+A reader reran the channel at ff_1v98_105 on the extracted core of commit b2106a0 with probes, and
+read the crossing table. The fixes below were found by probing every candidate node at each phase end
+of samples 3 and 6 at ff_1v98_105 (Design failures, Calibration decisions). "Sign-off run" is the CI
+run named in the README, "crossing run" ``make crossings`` on the same design (extracted core, 20
+corners, nominal sample, doc/crossings.rst), and "seed record" ``make offset-seeds`` (Calibrated
+offset over mismatch seeds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 22 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R25
+     - At ff_1v98_105 sample 3 the swings before the failing decision went toward ground (-941 to
+       -291 mV), and the unity-gain offset at code 63 still moved at the phase end (0.289, 0.191 and
+       0.140 mV at -200, -100 and -5 ns). nsink recovered through its diode with about 170 ns, and
+       the first stage read Cc dV(d2)/dt as offset. Separately, thalf swung 240 mV from VREF to d2's
+       level at every decide start and kicked d2.
+     - the calibration floor at ff and the decisions at hot crossings
+     - The sink gates take IBIAS's diode through a hold switch that is open while dec is high, so
+       the charge that OUT's swing takes from them comes back when OUT returns; the sink's own bias
+       branch is gone. The half step parks on a pfet_01v8_lvt diode (1/4 um, 1.25 uA) within 20 mV
+       of d2. A dummy of half the Cc switch nfet's width, on d2 and driven by dec, takes back that
+       switch's charge. The channel bench prints the offset, nsink, d2 and thalf 200, 100 and 5 ns
+       before every phase end, the op-amp's gain at the strobe, the latch's band and the decisions
+       inside it.
+     - SIGNOFF_R25
+   * - R26
+     - The unity-gain margin was 41.6 deg at fs_1v98_m40 and 44.8 deg at fs_1v98_105. The Cc switch
+       reaches 4.55 kOhm at fs_1v98_m40, so Rz and its switch put the zero (4.2 MHz) below the
+       crossover (16.4 MHz).
+     - the calibration loop rang at cold, high-supply fs
+     - Cc 49 x 49 um (4.83 pF at tt), Rz 6.5 um of res_high_po (7.4 kOhm at tt). The case is a row
+       of its own configuration (signoff/ug_crossing.toml, fs_1v98_m40 alone).
+     - SIGNOFF_R26
+   * - R27
+     - The count of wrong decisions missed op-amp misreads that the latch's own offset corrected.
+     - the decisions' margin was overstated
+     - Row decision_errors_opamp at 0, three corners, ten samples.
+     - SIGNOFF_R27
+   * - R29
+     - The latch's VREF-side RC costs 1296 um2 of MIM, and the sink's bias branch 5 uA.
+     - area and supply current
+     - The RC stays: latch_timing without it gave a worst latch offset of 44 mV over ten samples at
+       each corner (20 of 30 beyond 10 mV), against 7.25 mV with it. The sink's branch is removed
+       (R25).
+     - SIGNOFF_R29
+   * - R30
+     - The 18 dlygate4sd3_1 of the phase chain drew 1.865 uA each at ss_1v98_105 (33.6 uA of the 146
+       uA there), 508 nA at ss_1v62_105 and 478 nA at ss_1v98_m40 in the kit's models.
+     - a legal slow, hot, high-supply part drew 22 % over 120 uA
+     - The chain is eighteen clkdlybuf4s50_1, at most 0.33 nA a cell at every corner and within -3 to
+       +6 % of the old rising delay at tt, ff, sf and fs, so the taps stay. The controller's
+       constraints follow clk_late's new range (4.9 to 12.1 ns after CLK).
+     - SIGNOFF_R30

@@ -210,6 +210,24 @@ def plots(runs, model, model_run, folder, run_name):
     return made
 
 
+def crossing_supply(path):
+    """The largest supply current of the crossing run, with its corner, or a plain note that the run
+    was not found."""
+    if not path.is_file():
+        return [f"The crossing run was not found ({path}), so the supply current at the crossing corners is",
+                "not given here. ``make crossings`` makes it.", ""]
+    currents = []
+    with path.open() as stream:
+        for record in csv.DictReader(stream):
+            if record["row"] == "supply_current":
+                currents.append((float(record["value"]), record["where"].split()[0].rstrip(",")))
+    if not currents:
+        sys.exit(f"datasheet: {path} holds no supply current")
+    value, corner = max(currents)
+    return [f"Over the {len(currents)} crossing corners of ``make crossings`` (extracted core, nominal sample) the",
+            f"supply current after calibration is at most {value:.1f} uA, at {corner}.", ""]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", default="build/signoff/ermtrimtia/spec/values.csv")
@@ -220,6 +238,8 @@ def main():
     parser.add_argument("--model", type=Path, default=Path("build/model/offsets.csv"), help="the model's offsets, one per seed")
     parser.add_argument("--model-run", default="make model CORNER=ss_1v62_m40 IIN=7.5e-6 SEEDS=1000")
     parser.add_argument("--plots", type=Path, default=Path("doc/datasheet"))
+    parser.add_argument("--crossings", type=Path, default=Path("build/crossings/spec/values.csv"),
+                        help="values of the crossing run, for the supply current over the crossing corners")
     args = parser.parse_args()
 
     values_path = Path(args.values)
@@ -274,7 +294,9 @@ def main():
                 cells.append(f"{worst(row, numbers):.4g}" if numbers else "-")
             cells += [row.get("unit", ""), netlist_tag(args.limits[-1], row["figure"].split(".")[0])]
         lines.append("  ".join(str(text).ljust(size) for text, size in zip(cells, width)).rstrip())
-    lines += [rule, "", "Curves", "------", ""]
+    lines += [rule, ""]
+    lines += crossing_supply(args.crossings)
+    lines += ["Curves", "------", ""]
     for name, caption in plots(args.runs, args.model, args.model_run, args.plots, args.run):
         lines += [f".. figure:: {args.plots.name}/{name}", "", f"   {caption}.", ""]
     Path(args.out).write_text("\n".join(lines))
