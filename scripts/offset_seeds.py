@@ -106,8 +106,34 @@ def histogram(results, path):
     plt.close(figure_)
 
 
+def counts(samples, corners):
+    """Seeds a corner, from one count for every corner or a CORNER=COUNT list."""
+    if isinstance(samples, int):
+        return {corner: samples for corner in corners}
+    if set(samples) != set(corners):
+        raise RecordError(f"seed counts are given for {', '.join(sorted(samples))}, not for {', '.join(corners)}")
+    return dict(samples)
+
+
+def parse_counts(text):
+    if text.isdigit():
+        return int(text)
+    found = {}
+    for item in text.split(","):
+        corner, _, count = item.partition("=")
+        if not count.isdigit():
+            raise RecordError(f"--samples {text!r} is neither a count nor CORNER=COUNT items")
+        found[corner] = int(count)
+    return found
+
+
 def record(folder, corners, samples, seed, command, model=None, note="", not_run=None):
-    results = {corner: read_corner(folder / corner, corner, samples) for corner in corners}
+    samples = counts(samples, corners)
+    results = {corner: read_corner(folder / corner, corner, samples[corner]) for corner in corners}
+    if len(set(samples.values())) == 1:
+        seeds_text = f"with {samples[corners[0]]} fixed mismatch seeds at each corner below"
+    else:
+        seeds_text = "with " + " and ".join(f"{samples[corner]} fixed mismatch seeds at {corner}" for corner in corners)
     model = model or {}
     not_run = not_run or {}
     missing = [corner for corner in corners if corner not in model and corner not in not_run]
@@ -123,7 +149,7 @@ def record(folder, corners, samples, seed, command, model=None, note="", not_run
         "=====================================",
         "",
         f"The whole channel ran on the extracted core, through reset and calibration by the controller,",
-        f"with {samples} fixed mismatch seeds at each corner below, by ``make offset-seeds``, which",
+        f"{seeds_text}, by ``make offset-seeds``, which",
         "calls once for each corner:",
         "",
         f"``{command}``",
@@ -181,7 +207,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Summarise the channel's mismatch seeds into a record.")
     parser.add_argument("--runs", type=Path, default=Path("build/offset_seeds"))
     parser.add_argument("--corners", default="ff_1v98_105,tt_1v80_27")
-    parser.add_argument("--samples", type=int, default=100)
+    parser.add_argument("--samples", default="100", help="seeds a corner, or CORNER=COUNT items with commas")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--command", required=True, help="the command that made one corner's run")
     parser.add_argument("--model", action="append", default=[], metavar="CORNER=CSV",
@@ -205,7 +231,7 @@ def main(argv=None):
             if not reason:
                 raise RecordError(f"--model-not-run {item!r} is not CORNER=REASON")
             not_run[corner] = reason
-        text, results, rows = record(args.runs, args.corners.split(","), args.samples, args.seed, args.command,
+        text, results, rows = record(args.runs, args.corners.split(","), parse_counts(args.samples), args.seed, args.command,
                                      model, args.note, not_run)
     except RecordError as error:
         print(f"offset_seeds: {error}", file=sys.stderr)

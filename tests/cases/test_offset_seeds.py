@@ -81,3 +81,21 @@ def test_model_not_run_is_said(tmp_path):
     text, _, rows = offset_seeds.record(tmp_path, ["tt"], 2, 1, "cmd", {}, not_run={"tt": "no time"})
     assert ("tt", "model", "not run", "", "", "", "", "", "", "") in rows
     assert "The model's seeds were not run at tt: no time." in text
+
+
+def test_seed_counts_a_corner(tmp_path):
+    fake_runs(tmp_path, "ff_1v98_105", [0.1, -0.1, 0.05])
+    fake_runs(tmp_path, "tt_1v80_27", [0.02, -0.04])
+    counts = offset_seeds.parse_counts("ff_1v98_105=3,tt_1v80_27=2")
+    text, results, rows = offset_seeds.record(tmp_path, ["ff_1v98_105", "tt_1v80_27"], counts, 1, "cmd",
+                                              not_run={"ff_1v98_105": "x", "tt_1v80_27": "x"})
+    assert [len(results[corner]) for corner in ("ff_1v98_105", "tt_1v80_27")] == [3, 2]
+    assert "3 fixed mismatch seeds at ff_1v98_105 and 2 fixed mismatch seeds at tt_1v80_27" in text
+    with pytest.raises(offset_seeds.RecordError):
+        offset_seeds.record(tmp_path, ["ff_1v98_105", "tt_1v80_27"], offset_seeds.parse_counts("ff_1v98_105=3"), 1,
+                            "cmd", not_run={"ff_1v98_105": "x", "tt_1v80_27": "x"})
+
+
+def test_garbled_seed_counts_fail():
+    with pytest.raises(offset_seeds.RecordError):
+        offset_seeds.parse_counts("ff_1v98_105=many")
