@@ -61,7 +61,9 @@ sample, so for that row every quantity comes from the nominal sample of the corn
      - Sample
    * - Offset at codes 64 and 63, bit weights on both sides of the carry, half-step unit
      - ``unity`` deck (``model/decks.py``)
-     - core alone in unity gain, extracted, as in the trim bench
+     - core alone in unity gain, extracted, as in the trim bench; for the half-step unit dec is high
+       and the op-amp's decb stays high, so the sink hold stays closed in the operating point (in the
+       channel the hold keeps the sink gates where the unity-gain phase left them)
      - the run's
      - the run's
    * - Rf at 7.5 uA (and at IIN where it differs)

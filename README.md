@@ -125,21 +125,20 @@ which `scripts/unit_arrays.py` types out. The controller is SystemVerilog under 
 |---|---|---|---|
 | sc_nfet_in | ip/sc_nfet_in.spice | d g s b | one unit of the input pair's self-cascode |
 | sc_nfet_tail | ip/sc_nfet_tail.spice | d g s b | one 5 uA unit of the bias mirror's self-cascode |
-| opamp | ip/opamp.spice | vdd vss inp inn out ibias dec decb d1 d2 | Miller two-stage op-amp, IBIAS diode, Cc with Rz and its switch |
+| opamp | ip/opamp.spice | vdd vss inp inn out ibias dec decb d1 d2 | Miller two-stage op-amp, IBIAS diode, sink gates fed from it through a hold switch that opens in the decide phase, Cc (4.83 pF) with Rz and its switch and the switch's dummy |
 | dac_unit | ip/dac_unit.spice | d g vdd | one DAC or bias diode unit, two 1/20 um pfet_01v8_lvt in series |
 | trimref | ip/trimref.spice | vdd vss vref ibias vbp | replica pair on a 40 mV slice of VREF, 16/4 um mirror and a diode of 158 units, sets the DAC unit current |
-| trimdac | ip/trimdac.spice | vdd vss code0..code6 dec d1 d2 vbp ibias vref | 7-bit offset-binary PMOS steering DAC of stacked units, a cascode per bit source and its bias, fixed and half-step units |
+| trimdac | ip/trimdac.spice | vdd vss code0..code6 dec d1 d2 vbp ibias | 7-bit offset-binary PMOS steering DAC of stacked units, a cascode per bit source and its bias, fixed and half-step units, and the diode at d2's level where the half step parks outside the decide phase |
 | core | ip/core.spice | vdd vss inp inn out ibias vref dec decb code0..code6 | opamp, trimref and trimdac |
 | feedback | ip/feedback.spice | out in vss | Rf (res_high_po, 40.0 kOhm at tt) with Cf (cap_mim_m3_1, 1.82 pF) |
 | calsw | ip/calsw.spice | vdd vss in inn out vref vref_pd cal ug dec | S_in, S_pd, S_ref and the S_ug T switch, lvt transmission gates |
 | latch | ip/latch.spice | vdd vss inp inn clk q | StrongARM latch with an RC on the VREF side and MOS capacitors that cancel the pair's kickback, and NAND SR latch |
-| ermtrimtia | ip/ermtrimtia.spice | vdd vss in out vref ibias clk clk_late cmp code0..code6 cal strobe_en | the channel with the kit cells that drive the DAC bits and strobe, and the kit delay chain that times S_ug, S_ref and clk_late |
+| ermtrimtia | ip/ermtrimtia.spice | vdd vss in out vref ibias clk clk_late cmp code0..code6 cal strobe_en | the channel with the kit cells that drive the DAC bits and strobe, and the chain of eighteen clkdlybuf4s50_1 that times S_ug, S_ref and clk_late |
 | sarctl | ip/sarctl.spice | vdd vss clk clk_late rst_n cmp code0..code6 cal strobe_en done | simulation view of the controller: sar_cal through d_cosim, bridges and kit buffers |
 | sar_cal | rtl/sar_cal.sv | clk clk_late rst_n cmp code[6:0] cal strobe_en done | calibration controller |
 
 Some ports differ from the block table of "ermtrimtia architecture" (section Blocks and ports). trimdac
-has vss, for its local inverters, ibias, for its cascode bias, and vref, where the half-step unit
-idles. calsw has vref_pd, the separate branch from the VREF pin that S_pd returns through. sar_cal no
+has vss, for its local inverters, and ibias, for its cascode bias and the half-step park. calsw has vref_pd, the separate branch from the VREF pin that S_pd returns through. sar_cal no
 longer drives ug and dec: the top decodes S_ug and S_ref from its delay chain, so their order is set
 by kit gates, and it takes clk_late from the chain's end to apply each decision and the next trial
 code in the unity-gain phase.
@@ -151,7 +150,7 @@ The core (op-amp, trim reference and trim DAC) is drawn by `scripts/core_layout.
 spines on the left. The input pair is a common-centroid array of its self-cascode units with the
 replica pair beside it, the load pair is interdigitated, and the DAC units and the reference diode
 share one array with a ring of dummies, each bit point-symmetric about the array's centre. The
-compensation capacitor is the MIM at the bottom left. The core is 2.38e5 um2 (core sign-off run).
+compensation capacitor is the MIM at the bottom left. The core is 2.445e5 um2 (core sign-off run of commit 761d191).
 
 ![Core layout](doc/core_layout.png)
 
