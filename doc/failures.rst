@@ -774,6 +774,14 @@ every unity-gain phase.
   limit of 10 mV is then 29, 23 and 17 uV at the input, and a decision with a smaller residual is
   settled by the latch's own offset in that sample, not by the op-amp. The channel bench prints this
   band and the decisions inside it (near_ties), and the decisions_near_tie row prints the count.
+- **The op-amp's own threshold still moves with the corner.** With the hold, the park and the dummy the
+  fitted threshold is -2.4 uV at ff_1v98_105 and +10.8 uV at tt_1v80_27, and the crossing run reads
+  about +14 uV at sf_1v62_105, where decision 6 (static residual +4.2 uV) read OUT -3.5 mV. One dummy
+  cannot null a charge that changes sign across the corners: the Cc switch's pfet carries 1.33 fC of
+  channel charge at ff_1v98_105, 0.54 fC at tt_1v80_27 and none at ss_1v62_m40 (opamp_op), and the
+  nfet dummy only tracks the nfet. Taking the pfet out of the Cc switch, so that the nfet and its
+  dummy alone switch Cc, is the next step and was not tried, because it moves Rz at every corner and
+  the compensation was closed on the present switch.
 
 Trim bench time
 ---------------
