@@ -783,6 +783,49 @@ every unity-gain phase.
   dummy alone switch Cc, is the next step and was not tried, because it moves Rz at every corner and
   the compensation was closed on the present switch.
 
+The runs below are of the nominal sample at sf_1v62_105, the crossing whose decision 6 (static
+residual +4.2 uV) goes wrong, with copies of the extracted deck of this design edited as experiments.
+A threshold here is the static residual less (OUT - VREF) over the strobe gain, at the decision with
+the smallest residual; two decisions of one run differ by up to 8 uV where the residual is near
+0.1 mV, so a figure is good to a few microvolts. The first three runs were started without signoff's
+start-up file (``ngbehavior=hsa``), and their base read OUT -2.61 mV at decision 6 (threshold +11.5
+uV) against -3.54 mV (+14.1 uV) with it; they are compared with that base only.
+
+- **Without the Cc switch's pfet** decision 6 read OUT -2.10 mV, a threshold of +10.1 uV against
+  +11.5 uV. The pfet is a small part of it, and it stays.
+- **With the sink hold always closed** decision 6 read OUT -5.82 mV at a strobe gain of 488, a
+  threshold of +14.0 uV, and the same-code spread came back (0.064 mV). The hold's own charge is not
+  the threshold.
+- **The threshold is held at INN.** With the waveforms of decision 6 written out, V(INN) - V(VREF)
+  integrates to +10.0 pV s in the first 5 ns after dec rises (S_ref closes, then S_ug opens 1.5 ns
+  later; INN spikes -14.6 to +31.3 mV) and to under 0.05 pV s in the 490 ns after. Over the 495 ns
+  to the strobe that is a mean of +20 uV at the input. The charge that S_ug's INN-side gates
+  (nfet 8/0.15, pfet 16/0.35 um) leave on INN drains to VREF through S_ref, so the first stage sees
+  Q R_ref, and the pfet's hole charge is the larger at every corner. d1, d2, nsink and thalf stay
+  within 3 mV of their unity-gain values.
+- **Dummies on INN for S_ug, not kept.** An nfet driven by ugb and a pfet driven by ug, each with
+  both ends on INN, at half the width of S_ug's gates, took the integral over those 5 ns to 4.7
+  pV s and the threshold at sf_1v62_105 to +2.8 uV, so decision 6 read right. Three quarters and
+  full width gave -5.8 and -9.0 uV. At the locked corners the half-width pair moved the threshold
+  from +5.5 and +11.1 to -2.3 and +3.2 uV at tt_1v80_27, from +14.4 and +6.4 to +10.3 and +2.3 uV at
+  ss_1v62_m40, and from -1.2 to -7.5 uV at ff_1v98_105. That lowers the largest of these thresholds
+  from 14.4 to 10.3 uV, but it shifts every corner by -4 to -11 uV and leaves the 15 to 18 uV between
+  ff and ss, and it moves ff, where the pending row stands, the wrong way: there the op-amp itself
+  would misread a residual between -7.5 and 0 uV. A charge that drains through S_ref from INN alone
+  cannot be matched by a fixed dummy over the corners.
+- **The same charge on INP, not kept.** INP fed from VREF through a copy of S_ref held closed, with a
+  copy of the whole S_ug T switch and its hold between INP and VREF, so that each input takes the
+  same charge through the same resistance (nominal sample, edited copies of the extracted decks of
+  five corners). The thresholds moved from -1.2 to -12.4 uV at ff_1v98_105, from +5.5 and +11.1 to
+  -7.4 and -1.8 uV at tt_1v80_27, from +14.4 and +6.4 to +10.0 and +1.9 uV at ss_1v62_m40, from
+  +9.4 and -2.1 to +2.4 and -9.2 uV at fs_1v98_m40 and from +14.1 to -9.2 uV at sf_1v62_105. Taking
+  S_ug's charge out at every corner shifts every threshold by -5 to -23 uV and leaves the 20 uV
+  between ff and ss, so S_ug's charge is the part common to the corners, and the spread is held
+  elsewhere. The Cc switch dummy was sized with S_ug's charge present, so the two offsets partly
+  cancel, by sizing and not by matching. The next node to probe is d2 at the Cc switch's edge at ff
+  and ss, where the switch's pfet carries 1.33 fC at ff_1v98_105 and none at ss_1v62_m40 and the
+  nfet dummy tracks only the nfet. This was not carried further in this revision.
+
 Trim bench time
 ---------------
 

@@ -2,6 +2,7 @@
 import argparse
 import csv
 import math
+import re
 import statistics
 import sys
 from pathlib import Path
@@ -13,7 +14,33 @@ from run_records import RecordError, figure, seed_of  # noqa: E402
 OFFSET_MAX_MV = 0.6
 FLOOR_MAX_MV = 0.15
 
-FIGURES = ("code", "offset_signed_mv", "decision_errors", "decision_errors_static")
+FIGURES = ("code", "offset_signed_mv", "decision_errors", "decision_errors_static", "decision_errors_opamp",
+           "static_margin_mv", "latch_band_uv", "near_ties")
+DECISIONS = 7
+DECISION_LINE = re.compile(r"^decision (\d+): code (\d+), static residual (\S+) mV, OUT - VREF (\S+) mV, CMP (\S+)\s*$",
+                           re.M)
+
+
+def read_decisions(text, where):
+    """The seven decisions' static residuals (mV) and registered CMP, as the bench printed them."""
+    found = DECISION_LINE.findall(text)
+    if [int(number) for number, *_ in found] != list(range(1, DECISIONS + 1)):
+        raise RecordError(f"{where}: the decision lines are not decisions 1 to {DECISIONS}")
+    decisions = []
+    for number, _, residual, _, cmp in found:
+        try:
+            residual, cmp = float(residual), float(cmp)
+        except ValueError:
+            raise RecordError(f"{where}: decision {number} has an unreadable figure") from None
+        if not math.isfinite(residual) or cmp not in (0.0, 1.0):
+            raise RecordError(f"{where}: decision {number} reads residual {residual}, CMP {cmp}")
+        decisions.append((residual, cmp == 1.0))
+    return decisions
+
+
+def wrong_residuals_uv(record):
+    """The static residual of each decision that went against it, in uV."""
+    return [1000 * residual for residual, high in record["decisions"] if high != (residual > 0)]
 
 
 def read_corner(folder, corner, samples):
@@ -28,6 +55,10 @@ def read_corner(folder, corner, samples):
             raise RecordError(f"{run}: run.log or run.sp missing")
         text = log.read_text(errors="replace")
         record = {name: figure(text, name, log) for name in FIGURES}
+        record["decisions"] = read_decisions(text, log)
+        if len(wrong_residuals_uv(record)) != record["decision_errors_static"]:
+            raise RecordError(f"{log}: the decision lines hold {len(wrong_residuals_uv(record))} wrong decisions, "
+                              f"decision_errors_static {record['decision_errors_static']:g}")
         record["seed"] = seed_of(deck.read_text(errors="replace"), deck)
         records.append(record)
     return sorted(records, key=lambda record: record["seed"])
@@ -59,6 +90,10 @@ def spread(values):
     return mean, sigma, max(values, key=abs), abs(mean) + 3 * sigma
 
 
+def plural(count, word):
+    return word if count == 1 else word + "s"
+
+
 def misses(records):
     """Seeds beyond the floor or with a wrong decision, each with its reason."""
     found = []
@@ -69,9 +104,19 @@ def misses(records):
         elif abs(record["offset_signed_mv"]) > FLOOR_MAX_MV:
             reasons.append(f"offset beyond the {FLOOR_MAX_MV} mV floor")
         if record["decision_errors_static"] > 0:
-            reasons.append(f"{record['decision_errors_static']:g} wrong decisions against the static residual")
+            reasons.append(f"{record['decision_errors_static']:g} wrong {plural(record['decision_errors_static'], 'decision')} "
+                           "against the static residual")
         if record["decision_errors"] > 0:
-            reasons.append(f"{record['decision_errors']:g} latch decisions against OUT at the strobe")
+            reasons.append(f"{record['decision_errors']:g} latch {plural(record['decision_errors'], 'decision')} against OUT "
+                           "at the strobe")
+        if record["decision_errors_opamp"] > 0:
+            reasons.append(f"{record['decision_errors_opamp']:g} op-amp {plural(record['decision_errors_opamp'], 'misread')} "
+                           "(OUT at the strobe against the static residual)")
+        wrong = wrong_residuals_uv(record)
+        if wrong:
+            inside = sum(1 for value in wrong if abs(value) < record["latch_band_uv"])
+            reasons.append("wrong at a static residual of " + ", ".join(f"{value:+.1f}" for value in wrong) +
+                           f" uV, {inside} of {len(wrong)} inside the latch band of {record['latch_band_uv']:.1f} uV")
         if reasons:
             found.append((record["seed"], ", ".join(reasons)))
     return found
@@ -154,10 +199,12 @@ def record(folder, corners, samples, seed, command, model=None, note="", not_run
         f"``{command}``",
         "",
         "The offset is V(IN) - V(VREF) on the dark plateau after calibration. A wrong decision is",
-        "counted two ways: the latch's output against the sign of OUT - VREF at the strobe",
-        "(decision_errors), and each registered decision against the static residual at that trial",
-        "(decision_errors_static). The model's spread comes from its own search over its seed count,",
-        "with parameters from block runs at the same corner.",
+        "counted three ways: the latch's output against the sign of OUT - VREF at the strobe",
+        "(decision_errors), each registered decision against the static residual at that trial",
+        "(decision_errors_static), and OUT - VREF at the strobe against the static residual, the",
+        "op-amp's own misread (decision_errors_opamp). The residual of each wrong decision is read from",
+        "the bench's decision lines and set against that seed's latch band. The model's spread comes",
+        "from its own search over its seed count, with parameters from block runs at the same corner.",
         "",
         "Summary",
         "-------",
@@ -169,19 +216,28 @@ def record(folder, corners, samples, seed, command, model=None, note="", not_run
         mean, sigma, worst, three = spread(signed)
         wrong = sum(1 for record in results[corner] if record["decision_errors_static"] > 0)
         latch = sum(1 for record in results[corner] if record["decision_errors"] > 0)
+        opamp = sum(1 for record in results[corner] if record["decision_errors_opamp"] > 0)
+        ties = sum(1 for record in results[corner] if record["near_ties"] > 0)
+        outside = sum(1 for record in results[corner]
+                      if any(abs(value) >= record["latch_band_uv"] for value in wrong_residuals_uv(record)))
         beyond = sum(1 for value in signed if abs(value) > FLOOR_MAX_MV)
         rows.append((corner, "channel, extracted", len(signed), f"{mean:+.4f}", f"{sigma:.4f}", f"{worst:+.4f}",
-                     f"{three:.4f}", beyond, wrong, latch))
+                     f"{three:.4f}", beyond, wrong, outside, latch, opamp, ties))
         if corner in not_run:
-            rows.append((corner, "model", "not run", "", "", "", "", "", "", ""))
+            rows.append((corner, "model", "not run", "", "", "", "", "", "", "", "", "", ""))
             continue
         model_mean, model_sigma, model_worst, model_three = spread(models[corner])
         model_beyond = sum(1 for value in models[corner] if abs(value) > FLOOR_MAX_MV)
         rows.append((corner, "model", len(models[corner]), f"{model_mean:+.4f}", f"{model_sigma:.4f}",
-                     f"{model_worst:+.4f}", f"{model_three:.4f}", model_beyond, "", ""))
+                     f"{model_worst:+.4f}", f"{model_three:.4f}", model_beyond, "", "", "", "", ""))
     lines += table(("Corner", "Source", "Seeds", "Mean", "Sigma", "Worst", "abs(mean) + 3 sigma",
-                    f"Beyond {FLOOR_MAX_MV}", "Wrong decisions", "Latch errors"), rows)
-    lines += ["Offsets are in mV. The two decision columns count seeds with at least one wrong decision.", ""]
+                    f"Beyond {FLOOR_MAX_MV}", "Wrong decisions", "Wrong outside band", "Latch errors",
+                    "Op-amp misreads", "Near ties"), rows)
+    lines += ["Offsets are in mV. The decision columns count seeds: with a decision against the static residual,",
+              "with such a decision at a residual outside the latch band (the latch's 10 mV offset limit over",
+              "the op-amp's gain at the strobe, printed by the bench for each seed), with the latch against OUT",
+              "at the strobe, with OUT at the strobe against the static residual, and with a decision inside",
+              "the band whichever way it went.", ""]
     lines += [f"The model's seeds were not run at {corner}: {reason}." for corner, reason in not_run.items()]
     lines += [""] if not_run else []
     lines += [".. image:: offset_seeds.png", "   :alt: histogram of the calibrated offset, extracted core", ""]
@@ -195,9 +251,12 @@ def record(folder, corners, samples, seed, command, model=None, note="", not_run
 
     for corner in corners:
         lines += [f"Seeds at {corner}", "-" * (len(corner) + 9), ""]
-        lines += table(("Seed", "Code", "Offset (mV)", "decision_errors", "decision_errors_static"),
+        lines += table(("Seed", "Code", "Offset (mV)", "decision_errors", "decision_errors_static",
+                        "decision_errors_opamp", "Smallest residual (uV)", "Latch band (uV)", "near_ties"),
                        [(record["seed"], f"{record['code']:.0f}", f"{record['offset_signed_mv']:+.4f}",
-                         f"{record['decision_errors']:.0f}", f"{record['decision_errors_static']:.0f}")
+                         f"{record['decision_errors']:.0f}", f"{record['decision_errors_static']:.0f}",
+                         f"{record['decision_errors_opamp']:.0f}", f"{1000 * record['static_margin_mv']:.1f}",
+                         f"{record['latch_band_uv']:.1f}", f"{record['near_ties']:.0f}")
                         for record in results[corner]])
     return "\n".join(lines), results, rows
 
