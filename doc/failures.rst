@@ -822,7 +822,11 @@ uV) against -3.54 mV (+14.1 uV) with it; they are compared with that base only.
   S_ug's charge out at every corner shifts every threshold by -5 to -23 uV and leaves the 20 uV
   between ff and ss, so S_ug's charge is the part common to the corners, and the spread is held
   elsewhere. The Cc switch dummy was sized with S_ug's charge present, so the two offsets partly
-  cancel, by sizing and not by matching. The next node to probe is d2 at the Cc switch's edge at ff
+  cancel, by sizing and not by matching. The waveforms of the base design's decision 6 at three
+  corners split it: over the first 5 ns V(INN) - V(VREF) integrates to 3.80, 4.40 and 10.04 pV s at
+  ff_1v98_105, ss_1v62_m40 and sf_1v62_105, a mean of +7.6, +8.8 and +20.3 uV over the phase, so the
+  rest of the threshold, held at d2 and beyond, is about -8.8, -2.4 to +5.6 and -6.2 uV there. d2
+  steps +0.74, +0.67 and +0.41 mV within 1 ns of dec rising. The next node to probe is d2 at the Cc switch's edge at ff
   and ss, where the switch's pfet carries 1.33 fC at ff_1v98_105 and none at ss_1v62_m40 and the
   nfet dummy tracks only the nfet. This was not carried further in this revision.
 
