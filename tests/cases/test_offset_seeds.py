@@ -109,20 +109,16 @@ def test_garbled_seed_counts_fail():
         offset_seeds.parse_counts("ff_1v98_105=many")
 
 
-def test_wrong_decision_set_against_the_band(tmp_path):
-    fake_runs(tmp_path, "ff", [0.1, 0.0], static=[1, 0], wrong_mv=0.0061)
+@pytest.mark.parametrize("wrong_mv, outside, said", [
+    (0.0061, 0, "wrong at a static residual of +6.1 uV, 1 of 1 inside the latch band of 29.0 uV"),
+    (0.05, 1, "wrong at a static residual of +50.0 uV, 0 of 1 inside the latch band"),
+])
+def test_wrong_decision_set_against_the_band(tmp_path, wrong_mv, outside, said):
+    fake_runs(tmp_path, "ff", [0.1, 0.0], static=[1, 0], wrong_mv=wrong_mv)
     model = {"ff": fake_model(tmp_path / "model.csv", [0.0, 0.1])}
     text, _, rows = offset_seeds.record(tmp_path, ["ff"], 2, 1, "cmd", model)
-    assert rows[0][8:10] == (1, 0)
-    assert "wrong at a static residual of +6.1 uV, 1 of 1 inside the latch band of 29.0 uV" in text
-
-
-def test_wrong_decision_outside_the_band_counted(tmp_path):
-    fake_runs(tmp_path, "ff", [0.1, 0.0], static=[1, 0], wrong_mv=0.05)
-    model = {"ff": fake_model(tmp_path / "model.csv", [0.0, 0.1])}
-    text, _, rows = offset_seeds.record(tmp_path, ["ff"], 2, 1, "cmd", model)
-    assert rows[0][8:10] == (1, 1)
-    assert "0 of 1 inside the latch band" in text
+    assert rows[0][8:10] == (1, outside)
+    assert said in text
 
 
 def test_decision_lines_against_the_count_fail(tmp_path):
