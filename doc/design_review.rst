@@ -88,7 +88,9 @@ Findings of the first review
      - S_ug closes at the eleventh cell of one chain of eighteen kit delay cells (clkdlybuf4s50_1) clocked
        by CLK and CAL, which also times S_ref, the Cc switch and clk_late (R30).
      - The channel bench prints the time from the latch resolving to the S_ug gate crossing, for bits 6
-       and 0, at every corner: bit 6 and bit 0: 3.72 and 4.01 ns (tt), 2.59 and 2.96 ns (ss), 3.06 and 2.93 ns (ff), sign-off and review runs.
+       and 0, at every corner. Sign-off run (CI run of commit 0627414, ten samples a corner): bit 6
+       3.74 to 3.85 ns and bit 0 3.72 to 3.79 ns (tt), 6.50 to 6.76 and 6.47 to 6.76 ns (ss), 2.75 to
+       2.86 and 2.66 to 2.79 ns (ff). Crossing run: at least 2.61 ns at every corner.
    * - R10
      - With S_pd returning through 40 Ohm of metal shared with the S_ref tap, 15 uA during calibration
        shifts the result by 0.6 mV.
@@ -372,7 +374,17 @@ offset over mismatch seeds).
        switch's charge. The channel bench prints the offset, nsink, d2 and thalf 200, 100 and 5 ns
        before every phase end, the op-amp's gain at the strobe, the latch's band and the decisions
        inside it.
-     - SIGNOFF_R25
+     - Sign-off run (CI run of commit 0627414, ten samples a corner): worst calibrated offset 0.109,
+       0.110 and 0.125 mV (tt, ss, ff), signed means -0.0015, +0.0085 and +0.0070 mV, the same-code
+       spread at most 0.014, 0.027 and 0.009 mV against 0.217 mV in sample 3 before, and nsink's
+       spread at most 0.058 mV against 2.40 mV. One decision at ff (sample 6, static residual -6.1 uV)
+       goes against the static residual, read right by the op-amp and wrong by the latch, inside the
+       29 uV band, and the row stays pending. Seed record (100 seeds a corner): 7 seeds at ff and 5 at
+       tt with one wrong decision each, all inside the band, none beyond 0.15 mV (worst -0.1433 and
+       -0.1250 mV), signed means +0.0024 and +0.0058 mV. Crossing run: every decision right at 19 of
+       20 corners; at sf_1v62_105 a residual of +4.2 uV reads wrong at a threshold of +14.1 uV, which
+       a probe puts mostly at INN (S_ug's charge through S_ref); two attempts there were not kept
+       (Design failures, Calibration decisions).
    * - R26
      - The unity-gain margin was 41.6 deg at fs_1v98_m40 and 44.8 deg at fs_1v98_105. The Cc switch
        reaches 4.55 kOhm at fs_1v98_m40, so Rz and its switch put the zero (4.2 MHz) below the
@@ -380,19 +392,27 @@ offset over mismatch seeds).
      - the calibration loop rang at cold, high-supply fs
      - Cc 49 x 49 um (4.83 pF at tt), Rz 6.5 um of res_high_po (7.4 kOhm at tt). The case is a row
        of its own configuration (signoff/ug_crossing.toml, fs_1v98_m40 alone).
-     - SIGNOFF_R26
+     - Sign-off run: SIGNOFF PASS of signoff/ug_crossing.toml, 54.2 deg at fs_1v98_m40; the
+       locked corners give 85.9, 87.1 and 81.3 deg (tt, ss, ff). Crossing run: unity-gain margin at
+       least 53.9 deg (fs_1v98_105), loop margin at least 64.8 deg (ff_1v62_105), bandwidth at least
+       1.59 MHz (ss_1v98_105), every row met at all 20 corners except the one decision under R25, and
+       each figure within 10 % of its limit has its reason in doc/crossings.rst.
    * - R27
      - The count of wrong decisions missed op-amp misreads that the latch's own offset corrected.
      - the decisions' margin was overstated
      - Row decision_errors_opamp at 0, three corners, ten samples.
-     - SIGNOFF_R27
+     - Sign-off run: 0 at tt, ss and ff in every sample. Seed record: 2 of 100 seeds at ff
+       (residuals -11.7 and -3.3 uV) and 5 of 100 at tt (-7.7 to +5.0 uV) are op-amp misreads, so the
+       row's zero over ten samples is not a margin; each lies inside its seed's latch band.
    * - R29
      - The latch's VREF-side RC costs 1296 um2 of MIM, and the sink's bias branch 5 uA.
      - area and supply current
      - The RC stays: latch_timing without it gave a worst latch offset of 44 mV over ten samples at
        each corner (20 of 30 beyond 10 mV), against 7.25 mV with it. The sink's branch is removed
        (R25).
-     - SIGNOFF_R29
+     - latch_timing without the RC, ten samples at each locked corner: worst latch offset 44 mV
+       (20 of 30 beyond 10 mV). Sign-off run with it: 6.75, 7.25 and 6.75 mV. Supply current at tt
+       107.3 uA (sign-off run) against 111.6 uA before.
    * - R30
      - The 18 dlygate4sd3_1 of the phase chain drew 1.865 uA each at ss_1v98_105 (33.6 uA of the 146
        uA there), 508 nA at ss_1v62_105 and 478 nA at ss_1v98_m40 in the kit's models.
@@ -400,4 +420,8 @@ offset over mismatch seeds).
      - The chain is eighteen clkdlybuf4s50_1, at most 0.33 nA a cell at every corner and within -3 to
        +6 % of the old rising delay at tt, ff, sf and fs, so the taps stay. The controller's
        constraints follow clk_late's new range (4.9 to 12.1 ns after CLK).
-     - SIGNOFF_R30
+     - Crossing run: supply current 107.1 to 108.2 uA at all 20 corners (largest at
+       ff_1v98_105), against 146.0 uA at ss_1v98_105 before. Sign-off run:
+       clk_late 7.0 to 7.2 ns (tt), 11.9 to 12.3 ns (ss) and 5.3 to 5.4 ns (ff) after CLK, inside the
+       controller's 4.5 to 12.5 ns; flow slacks 0.243 / 0.668 ns (slow setup / hold) and 1.17 / 0.203
+       ns (fast). Operating points of the single kit cell: at most 0.33 nA at every corner.

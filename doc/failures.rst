@@ -774,6 +774,20 @@ every unity-gain phase.
   limit of 10 mV is then 29, 23 and 17 uV at the input, and a decision with a smaller residual is
   settled by the latch's own offset in that sample, not by the op-amp. The channel bench prints this
   band and the decisions inside it (near_ties), and the decisions_near_tie row prints the count.
+- **The seed record puts every wrong decision inside the band** (100 seeds at each corner, extracted
+  core, this design). At ff_1v98_105 7 seeds make one wrong decision each, at static residuals of
+  -25.4 to +6.9 uV against that seed's band of 27.6 to 29.5 uV: five read right by the op-amp and
+  wrong by the latch, two (seeds 12 and 35, -11.7 and -3.3 uV) misread by the op-amp. At tt_1v80_27 5
+  seeds do, all op-amp misreads, at -7.7 to +5.0 uV against bands of 21.8 to 23.3 uV. 22 and 16 seeds
+  have a decision inside the band whichever way it went, and the smallest residual of any decision
+  at ff is 2.3 uV (seed 51). The residuals of the last decisions spread evenly over a step (0.235 mV),
+  so a band of about 25 uV catches a decision in roughly one part in five, and the op-amp's own
+  threshold, about +5 uV at tt with a spread of a few microvolts from mismatch, decides some of them
+  wrong before the latch does. At tt's rate of 5 seeds in 100, ten samples show no wrong decision
+  about six times in ten, so the zero of the sign-off run at tt and ss is not a margin; the ff row
+  holds one. No seed at either corner ends beyond 0.15 mV (worst -0.1433 and -0.1250 mV), because a
+  wrong decision inside the band leaves at most half a step plus the band's width (0.117 + 0.029 mV
+  at ff).
 - **The op-amp's own threshold still moves with the corner.** With the hold, the park and the dummy the
   fitted threshold is -2.4 uV at ff_1v98_105 and +10.8 uV at tt_1v80_27, and the crossing run reads
   about +14 uV at sf_1v62_105, where decision 6 (static residual +4.2 uV) read OUT -3.5 mV. One dummy

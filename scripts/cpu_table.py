@@ -96,9 +96,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         table = {}
-        for config in ("ermtrimtia", "core"):
+        # every configuration that make check signs off; the channel's benches carry no suffix
+        configs = sorted(path.stem for path in Path("signoff").glob("*.toml") if not path.stem.endswith(".limits"))
+        if "ermtrimtia" not in configs:
+            raise TableError("signoff/ermtrimtia.toml is missing")
+        for config in configs:
+            if not (args.build / "signoff" / config).is_dir():
+                raise TableError(f"{args.build / 'signoff' / config} is missing; make check signs off {config}")
             for bench, entry in bench_times(args.build / "signoff" / config).items():
-                table[bench if config == "ermtrimtia" else f"{bench} (core)"] = entry
+                table[bench if config == "ermtrimtia" else f"{bench} ({config})"] = entry
         ci = read_ci(args.build / "ci_time.txt")
     except TableError as error:
         print(f"cpu_table: {error}", file=sys.stderr)

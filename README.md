@@ -38,35 +38,36 @@ voltage over process and temperature.
 
 ## Results
 
-Figures below come from the CI run of commit 6f66a44 from a clean clone (`.ci/run` with an empty HOME,
+Figures below come from the CI run of commit 0627414 from a clean clone (`.ci/run` with an empty HOME,
 which calls `make check`). They are the worst over the locked corners and over ten fixed-seed mismatch
 samples where the row has them. Every bench that includes the core ran on its extracted netlist
 (bandwidth, loop phase margin, op-amp gain, and the channel, trim and linearity benches). The
 operating-point benches (opamp_op, trim_op), the SC device bench and the latch bench place their blocks on
-their own and ran on the schematic. The core's configuration ended in SIGNOFF PASS and the channel's in
-SIGNOFF OPEN: every locked row is met, and the three rows that fail are the project's own rows at
-ff_1v98_105, which stand in `signoff/pending`. Only SIGNOFF PASS is signed off.
+their own and ran on the schematic. The core's configuration and the unity-gain crossing configuration
+(`signoff/ug_crossing.toml`) ended in SIGNOFF PASS and the channel's in SIGNOFF OPEN: every locked row
+is met, and the one row that fails is the project's own decision row at ff_1v98_105, which stands in
+`signoff/pending`. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
 |---|---|---|---|---|---|
-| Offset after calibration, worst of 10 samples (mV) | <= 0.6 | 0.091 | 0.105 | 0.156 | met |
-| Offset before calibration, worst of 10 samples (mV) | printed | 1.97 | 2.03 | 1.82 | stretch |
+| Offset after calibration, worst of 10 samples (mV) | <= 0.6 | 0.109 | 0.110 | 0.125 | met |
+| Offset before calibration, worst of 10 samples (mV) | printed | 2.30 | 2.21 | 2.48 | stretch |
 | Calibration time after reset release (us) | <= 20 | 9.75 | 9.75 | 9.75 | met |
-| Supply current, dark, after calibration (uA) | <= 120 | 111.6 | | | met |
+| Supply current, dark, after calibration (uA) | <= 120 | 107.3 | | | met |
 | Transimpedance over 0 to 15 uA (kOhm) | 39.4 to 40.6 at tt, 32 to 48 | 40.00 | 43.77 | 36.09 | met |
-| Bandwidth with 2 pF (MHz) | >= 1 | 2.41 | 1.88 | 3.11 | met |
-| Loop phase margin, worst of 0 to 15 uA (deg) | >= 55 | 74.8 | 89.4 | 64.3 | met |
-| Op-amp gain loaded by the feedback network (dB) | >= 68 | 77.0 | 78.6 | 72.8 | met |
-| Deviation from the best-fit line (mV) | <= 0.6 | 0.001 | 0.0005 | 0.0023 | met |
-| Unity-gain phase margin (deg) | >= 45 | 69.4 | 62.3 | 68.9 | met |
-| Input-referred noise, 1 kHz to 1 MHz, .noise estimate (nA) | <= 1.5 | 1.18 | | | stretch, met |
+| Bandwidth with 2 pF (MHz) | >= 1 | 2.19 | 1.76 | 2.68 | met |
+| Loop phase margin, worst of 0 to 15 uA (deg) | >= 55 | 75.0 | 88.2 | 66.6 | met |
+| Op-amp gain loaded by the feedback network (dB) | >= 68 | 77.0 | 78.6 | 72.6 | met |
+| Deviation from the best-fit line (mV) | <= 0.6 | 0.001 | 0.0005 | 0.0025 | met |
+| Unity-gain phase margin (deg) | >= 45 | 85.9 | 87.1 | 81.3 | met |
+| Input-referred noise, 1 kHz to 1 MHz, .noise estimate (nA) | <= 1.5 | 1.15 | | | stretch, met |
 | Trim range, smaller end (mV) | >= 12 | 14.61 | 14.42 | 14.81 | met |
 | Largest trim step (mV) | <= 0.4 | 0.235 | 0.235 | 0.238 | met |
-| Trim range over 10 mismatch samples (mV) | >= 12 | 13.82 | 13.61 | 14.03 | met |
-| Largest trim step over 10 mismatch samples (mV) | <= 0.4 | 0.319 | 0.334 | 0.310 | met |
+| Trim range over 10 mismatch samples (mV) | >= 12 | 13.45 | 13.24 | 13.66 | met |
+| Largest trim step over 10 mismatch samples (mV) | <= 0.4 | 0.277 | 0.282 | 0.274 | met |
 | Op-amp saturation margin, worst device (mV) | >= 0 | 42.9 | 48.4 | 32.0 | met |
 | Trim reference saturation margin (mV) | >= 0 | 42.7 | 46.2 | 31.8 | met |
-| Trim DAC saturation margin, units, cascodes and bias (mV) | >= 0 | 61.5 | 51.6 | 55.4 | met |
+| Trim DAC saturation margin, units, cascodes, bias and the half-step park's sink (mV) | >= 0 | 49.2 | 55.8 | 40.3 | met |
 | Input SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 44.2 | 44.4 | 45.2 | met |
 | Tail SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 49.2 | 58.7 | 37.6 | met |
 
@@ -74,47 +75,54 @@ The project's own rows on the calibration decisions (`signoff/ermtrimtia.toml`),
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
 |---|---|---|---|---|---|
-| Decisions against the static residual, 10 samples | 0 | 0 | 0 | 1 in 2 samples | met at tt and ss, pending at ff |
-| Calibrated offset at the floor, 10 samples (mV) | <= 0.15 | 0.091 | 0.105 | 0.156 | met at tt and ss, pending at ff |
-| Mean of the signed calibrated offset, 10 samples (mV) | -0.03 to 0.03 | -0.012 | +0.003 | -0.045 | pending at ff, printed elsewhere |
-| Smallest static residual of a decision, 10 samples (mV) | printed | 0.033 | 0.009 | 0.002 | stretch |
+| Decisions against the static residual, 10 samples | 0 | 0 | 0 | 1 (sample 6) | met at tt and ss, pending at ff |
+| Op-amp misreads (OUT at the strobe against the static residual), 10 samples | 0 | 0 | 0 | 0 | met |
+| Calibrated offset at the floor, 10 samples (mV) | <= 0.15 | 0.109 | 0.110 | 0.125 | met |
+| Mean of the signed calibrated offset, 10 samples (mV) | -0.03 to 0.03 | -0.0015 | +0.0085 | +0.0070 | met at ff, printed elsewhere |
+| Smallest static residual of a decision, 10 samples (uV) | printed | 4.3 | 3.2 | 6.1 | stretch |
+| Samples with a decision inside the latch's band, 10 samples | 0 | 2 | 3 | 5 | stretch, missed |
 | Latch threshold, kickback included, 10 samples (mV) | <= 10 | 6.75 | 7.25 | 6.75 | met |
 
-A static residual of a few microvolts means that the decision was right by luck: at ss_1v62_m40
-sample 4 and at ff_1v98_105 sample 1 the controller's choice and the static answer agree, with 9 uV
-and 2 uV to spare. At ff_1v98_105 the decide phase reads the offset 0.07 to 0.09 mV high after the
-large swings that come before the last decisions, so the calibrated offsets lean negative there
-(Design failures, Calibration decisions). The offset seed record (Calibrated offset over mismatch seeds, 50
-seeds a corner on the extracted core) has 7 of 50 seeds with a wrong decision at ff_1v98_105 and 1
-of 50 at tt_1v80_27, signed means of -0.033 and -0.004 mV and sigmas of 0.072 and 0.068 mV.
+The latch's band is its 10 mV offset limit over the op-amp's gain at the strobe (435 to 462 at tt,
+541 to 625 at ss and 333 to 351 at ff in this run), 22, 17 and 29 uV at the input. The wrong decision
+at ff (sample 6) lies at a static residual of -6.1 uV, which the op-amp read right and the latch read
+wrong. The offset seed record (Calibrated offset over mismatch seeds, 100 seeds a corner on the
+extracted core, this design) has 7 of 100 seeds with one wrong decision at ff_1v98_105 and 5 of 100
+at tt_1v80_27, every one inside that seed's band, signed means of +0.0024 and +0.0058 mV, sigmas of
+0.0665 and 0.0648 mV, and no seed beyond 0.15 mV (worst -0.1433 and -0.1250 mV). The op-amp's own
+misreads, 0 in this run's ten samples, are 2 of 100 at ff and 5 of 100 at tt there, so the zero of
+that row and of the tt and ss decision rows is not a margin (Design failures, Calibration decisions).
 
 | Row (same run) | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Model less calibrated channel at 7.5 uA (mV) | <= 0.5 | 0.0008 / 0.0012 / 0.0025 (tt / ss / ff) | model and extracted core | met |
-| Offset drift, 27 to 105 C, worst of 10 samples at tt (uV/C) | <= 10 | 1.92 | model | stretch, met |
+| Model less calibrated channel at 7.5 uA (mV) | <= 0.5 | 0.0031 / 0.0019 / 0.0038 (tt / ss / ff) | model and extracted core | met |
+| Offset drift, 27 to 105 C, worst of 10 samples at tt (uV/C) | <= 10 | 1.87 | model | stretch, met |
+| Unity-gain phase margin at fs_1v98_m40, nominal (deg), `signoff/ug_crossing.toml` | >= 45 | 54.2 | extracted core | met |
 | Controller testbench failures | 0 | 0 | RTL, Verilator | met |
 | Unknown outputs after reset | 0 | 0 | RTL, Icarus | met |
 | Route violations | 0 | 0 | routed, sky130hd | met |
-| Setup / hold slack, slow Liberty, 5 % derate (ns) | >= 0 | 0.276 / 0.668 | routed | met |
-| Setup / hold slack, fast Liberty, 5 % derate (ns) | >= 0 | 1.18 / 0.203 | routed | met |
+| Setup / hold slack, slow Liberty, 5 % derate (ns) | >= 0 | 0.243 / 0.668 | routed | met |
+| Setup / hold slack, fast Liberty, 5 % derate (ns) | >= 0 | 1.17 / 0.203 | routed | met |
 
 The slow setup slack is that of the path from CMP, constrained to arrive 3 ns after CLK, to the
-registers clocked by clk_late, constrained 4.5 ns after CLK (`flow/constraint.sdc`). In the same run's
-channel benches clk_late follows CLK by 5.2 to 7.1 ns, and CMP settles 4.0 ns (ss_1v62_m40) to 6.2 ns
-(tt_1v80_27) before it.
+registers clocked by clk_late, constrained 4.5 to 12.5 ns after CLK (`flow/constraint.sdc`). In the same
+run's channel benches clk_late follows CLK by 7.0 to 7.2 ns at tt_1v80_27, 11.9 to 12.3 ns at
+ss_1v62_m40 and 5.3 to 5.4 ns at ff_1v98_105, and S_ug turns 2.66 ns or more after the latch
+resolves (R9).
 
 The core's own configuration (`signoff/core.toml`) passed in the same run: zero DRC errors (KLayout and
 Magic), an LVS match, the op-amp gain on the extracted core, and its layout fault caught. All four
-planted faults of the channel's configuration were caught. The whole run took 25.6 minutes of wall
-time on 8 cores and 177.8 CPU-minutes, over the aims of 25 minutes and 150 CPU-minutes; the channel's
-33 runs take 108.2 of them (CI time, written by `make cpu-table` from that run's folders).
+planted faults of the channel's configuration were caught. The whole run took 27.1 minutes of wall
+time on 8 cores and 189.4 CPU-minutes, within 30 minutes but over the aims of 25 minutes and 150
+CPU-minutes; the channel's 33 runs take 117.4 of them (CI time, written by `make cpu-table` from that
+run's folders).
 
-`signoff/pending` lists what is not met: the three ff rows, CI's wall and CPU time, the seed record's
-count (50 seeds a corner, not 100), and the crossing run's misses. `doc/crossings.rst` holds the
-crossing run (extracted core, 20 corners, nominal sample): the unity-gain margin misses at fs_1v98_m40
-(41.6 deg) and fs_1v98_105 (44.8 deg), one decision goes against the static residual at four hot
-corners, and 15 figures lie within 10 % of a limit. `doc/trim_mismatch.rst` holds the seed record of
-the trim step, and `doc/design_review.rst` keeps the review's cases with the runs that cover them.
+`signoff/pending` lists what is not met: the ff decision row, CI's wall and CPU time, and the crossing
+run's one miss. `doc/crossings.rst` holds the crossing run (extracted core, 20 corners, nominal
+sample): every row is met at every crossing but one decision, at sf_1v62_105, which goes against a
+static residual of +4.2 uV, and the supply current is 107.1 to 108.2 uA. `doc/trim_mismatch.rst`
+holds the seed record of the trim step, and `doc/design_review.rst` keeps the review's cases with the
+runs that cover them.
 
 ## Blocks
 
@@ -195,21 +203,20 @@ channel bench's deck, calibrated by the controller, and compares OUT at its 7.5 
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_105 | Status |
 |---|---|---|---|---|---|
-| Model less channel at 7.5 uA (mV) | <= 0.5 | 0.0008 | 0.0012 | 0.0025 | met |
+| Model less channel at 7.5 uA (mV) | <= 0.5 | 0.0031 | 0.0019 | 0.0038 | met |
 | Code found by the model / by the controller | | 65 / 65 | 65 / 65 | 66 / 66 | |
-| Threshold shift of the decisions, model (mV) | printed | -0.003 | +0.005 | -0.053 | |
+| Threshold shift of the decisions, model (mV) | printed | +0.005 | +0.010 | -0.006 | |
 | Feedback resistance read by the model (kOhm) | 39.4 to 40.6 at tt | 40.01 | 43.77 | 36.09 | met |
-| Offset drift, 27 to 105 C, model, worst of 10 samples (uV/C) | <= 10 | 1.92 | | | stretch, met |
+| Offset drift, 27 to 105 C, model, worst of 10 samples (uV/C) | <= 10 | 1.87 | | | stretch, met |
 
-These come from the CI run of commit 6f66a44 (the model bench at each corner, nominal sample, and the
+These come from the CI run of commit 0627414 (the model bench at each corner, nominal sample, and the
 drift bench's ten samples at tt_1v80_27). The controller's code comes from the channel bench's deck on
 the extracted core, with the feedback network, switches and latch as schematic, and the other figures
 from the model. Before the latch's kickback was cancelled, the model's shift was +0.196, +0.179 and
 +0.098 mV (commits 172b423 and 74123bd), which is the bias that the channel then carried. The three
-model runs take 15.9 CPU-minutes in CI (CI time). The model's seed record at ff_1v98_105 puts its
-spread over 1000 seeds beside the channel's ten samples: calibrated offset -0.058 mV mean and 0.074 mV
-sigma against -0.045 mV and 0.080 mV. The record at tt_1v80_27 is of the design before the latch
-change.
+model runs take 17.8 CPU-minutes in CI (CI time). The offset seed record (Calibrated offset over
+mismatch seeds) puts the model's spread over 1000 seeds beside the channel's 100 seeds at ff_1v98_105
+and tt_1v80_27.
 
 | Command | What it does |
 |---|---|
