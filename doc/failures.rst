@@ -678,6 +678,17 @@ Model
   drop across the feedback block over the photocurrent in the same netlist, and the nominal errors are
   0.0011, 0.0002 and 0.0030 mV (tt, ss, ff).
 
+- **The model's spread is wider than the channel's** (``make model CORNER=ff_1v98_105 IIN=7.5e-6
+  SEEDS=1000`` and the same at tt_1v80_27, this design). Over 1000 seeds the model puts 30 parts at
+  ff_1v98_105 and 20 at tt_1v80_27 beyond 0.15 mV (sigma 0.077 and 0.074 mV, worst 0.362 and 0.229
+  mV), where the channel's 100 seeds a corner put none (sigma 0.067 and 0.065 mV; Calibrated offset
+  over mismatch seeds). In the ten mismatch samples of the tt run error_mv reads 0.01 to 0.83 mV, but
+  there each block deck of the model draws another part than the channel deck (mismatch is drawn in
+  element order), so it compares different parts (code 56 against 65 in sample 1 at tt) and is not
+  an agreement figure; model_agreement is judged at the nominal run. Which of the model's inputs
+  widens its spread, its independent draws of correlated parameters or one input's sigma from ten
+  samples, was not worked out in this revision.
+
 Calibration decisions
 ---------------------
 
@@ -917,3 +928,9 @@ Daily targets
   flow/run.sh, whose stock-flow make inherited the outer make's jobserver and stopped with no rule
   for 2_1_floorplan.sdc. ``make -j2 flow`` showed the same. flow/run.sh now gives the stock flow a
   make of its own, and ``make -j2 flow`` passes with the same slacks.
+- **The model's seed run timed out under load.** ``make model CORNER=tt_1v80_27 IIN=7.5e-6
+  SEEDS=1000`` with eight jobs, started while a crossing run with six jobs and another model run with
+  four shared the eight cores, left 4 of its 11 model runs unfinished at signoff's 20-minute time-out,
+  and model.report failed for want of the nominal run, as it should. Run again alone with eight jobs
+  it finished in 18 minutes of wall time; the seed run's jobs are best kept within the machine's free
+  cores.
