@@ -168,8 +168,10 @@ The project needs these tools on PATH: `signoff` (the sign-off command, installe
 last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means every failure is on the pending list),
 ngspice 45 with XSPICE and its vlnggen script, Verilator, Icarus Verilog, Yosys and OpenROAD with the
 stock OpenROAD-flow-scripts under `$FLOW_HOME`, make and g++, Python 3 with gdstk 1.0.3 (the layout
-script), KLayout's Python module (the rendering) and matplotlib (the datasheet's plots, outside CI), and
-the SKY130 PDK under `$PDK_ROOT`. Each command below builds what it needs on a fresh machine.
+script), KLayout's Python module (the rendering) and matplotlib (the datasheet's and seed records' plots), and
+the SKY130 PDK under `$PDK_ROOT`. On a new machine run `scripts/setup.sh` once first: it installs
+the Python packages pinned (gdstk 1.0.3, scipy 1.17.1, pytest 9.2.0, matplotlib 3.11.2) where they
+are missing, and `.ci/run` calls it too. Each command below then builds what it needs.
 
 | Command | What it does |
 |---|---|
