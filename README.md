@@ -68,8 +68,8 @@ is met, and the one row that fails is the project's own decision row at ff_1v98_
 | Op-amp saturation margin, worst device (mV) | >= 0 | 42.9 | 48.4 | 32.0 | met |
 | Trim reference saturation margin (mV) | >= 0 | 42.7 | 46.2 | 31.8 | met |
 | Trim DAC saturation margin, units, cascodes, bias and the half-step park's sink (mV) | >= 0 | 49.2 | 55.8 | 40.3 | met |
-| Input SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 44.2 | 44.4 | 45.2 | met |
-| Tail SC saturation margin at 10 uA, 0.9 V (mV) | >= 0 | 49.2 | 58.7 | 37.6 | met |
+| Input SC saturation margin, one pair side (four units, 2.5 uA each) at 10 uA, 0.9 V (mV) | >= 0 | 44.2 | 44.4 | 45.2 | met |
+| Tail SC saturation margin, two units (5 uA each) at 10 uA, 0.9 V (mV) | >= 0 | 49.2 | 58.7 | 37.6 | met |
 
 The project's own rows on the calibration decisions (`signoff/ermtrimtia.toml`), same run:
 
